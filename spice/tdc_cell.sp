@@ -14,8 +14,8 @@ XMNW N2 EN N1 VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; gate switch
 XMNS N1 VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; starve, mirrors the bias diode
 
 * RESET
-XMRN Y RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; rest level low, smallest that resets in 0.3 ns
-XMRP Y RP VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; rest level high; the unused one is tied off
+XMRN Y RN VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; rest level low, resets within the pulse at the slow corner
+XMRP Y RP VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; rest level high, the unused one is tied off
 
 * TAP BUFFER
 XMTN T Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; the same small load on every cell

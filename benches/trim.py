@@ -1,0 +1,28 @@
+#!/usr/bin/env python3
+import sys
+
+from tdc.bench import corner_from_env
+from tdc.search import print_figures
+from tdc.trim import RING_STAGES, search, timing
+
+
+def main():
+    corner = corner_from_env()
+    code, _ = search(corner)
+    half_period, cell = timing(corner, code)
+    ring_cell = half_period / RING_STAGES
+    print_figures({
+        "trim_code": code,
+        "td_ps": cell * 1e12,
+        "lsb_ps": cell / 8 * 1e12,
+        "ring_cell_ps": ring_cell * 1e12,
+        "ring_against_line_pct": (ring_cell / cell - 1) * 100,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

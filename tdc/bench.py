@@ -1,0 +1,120 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from tdc import MeasureError
+from tdc.waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FAILURE = re.compile(r"^(Error|.*simulation interrupted|.*doAnalyses: .*too small|.*Timestep too small)", re.I | re.M)
+
+
+class BenchError(MeasureError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    coarse: int
+    msps: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @property
+    def td_nominal(self):
+        return 160e-12 if self.coarse else 40e-12
+
+    @property
+    def lsb(self):
+        return self.td_nominal / 8
+
+    @property
+    def period(self):
+        return 1e-6 / self.msps
+
+
+def corner_from_env():
+    def need(key):
+        value = os.environ.get(key)
+        if value is None or value == "":
+            raise BenchError(f"{key} is not set; run this bench through signoff")
+        return value
+
+    return Corner(
+        name=need("SIGNOFF_CORNER"),
+        vdd=float(need("SIGNOFF_VDD")),
+        coarse=int(float(need("SIGNOFF_COARSE"))),
+        msps=float(os.environ.get("SIGNOFF_MSPS") or 100),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+        header=Path(need("SIGNOFF_HEADER")),
+        netlist=Path(need("SIGNOFF_NETLIST")),
+        folder=Path(need("SIGNOFF_DIR")),
+    )
+
+
+# DECKS
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    missing = [name for name in OSDI if not (kit / name).is_file()]
+    if missing:
+        raise BenchError(f"compiled device models missing in {kit}: {missing}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def kit_cells():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise BenchError(f"kit standard cells missing: {path}")
+    return path
+
+
+def deck(title, corner, body, include=()):
+    # The bench's own drivers are kit cells; the netlist holds only those the blocks use.
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}", f".include {kit_cells()}"]
+    lines += [f".include {ROOT / path}" for path in include]
+    return "\n".join(lines + [body, ".end", ""])
+
+
+def run(corner, name, text, timeout=1800):
+    """Run one deck in the corner's folder and return its log; any ngspice error is fatal."""
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{path}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        found = FAILURE.search(log)
+        raise BenchError(f"{path}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {name}.log")
+    return log
+
+
+def waveform(corner, name, names):
+    return read_wrdata(corner.folder / f"{name}.txt", names)
+
+
+def measured(log, name):
+    """A value printed by a .meas or echo line as 'name = value'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise BenchError(f"the log has no value for {name}")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise BenchError(f"{name} = {found[-1]} is not a number") from error

@@ -1,0 +1,116 @@
+from tdc.bench import ROOT, BenchError, deck, run, waveform
+from tdc.waveform import sample_bus
+
+COSIM = ROOT / "build" / "cosim" / "tdc_cosim.so"
+WARMUP = 5        # cycles for reset, the range synchroniser and bias settling
+LATENCY = 3       # CODE is registered three cycles after the START cycle
+START_AT = 1.5e-9
+EDGE = 30e-12
+
+CODE_BITS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+
+def edges(corner, cycles):
+    """PWL points of START and STOP; each cycle is (start, stop) in seconds after CLK rises, or None."""
+    def pulse(points, at, high):
+        points += [f"{at:.5e} 0", f"{at + EDGE:.5e} {high}",
+                   f"{at + 2.5e-9:.5e} {high}", f"{at + 2.5e-9 + EDGE:.5e} 0"]
+
+    start, stop = ["0 0"], ["0 0"]
+    for k, (begin, end) in enumerate(cycles):
+        base = (WARMUP + k) * corner.period
+        if begin is not None:
+            pulse(start, base + begin, corner.vdd)
+        if end is not None:
+            pulse(stop, base + end, corner.vdd)
+    return " ".join(start), " ".join(stop)
+
+
+def body(corner, code, cycles):
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing; run make cosim first")
+    vdd = corner.vdd
+    start, stop = edges(corner, cycles)
+    length = (WARMUP + len(cycles) + LATENCY + 1) * corner.period
+    trim = [(code >> bit) & 1 for bit in range(5)]
+    return f"""
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+iref vdd iref dc 20u
+rsrc vdd iref 10meg
+
+* CLOCK, EDGES AND PINS
+vclk clks 0 pulse(0 {vdd} 0 50p 50p {corner.period / 2 - 50e-12:.4e} {corner.period:.4e})
+rclk clks clkr 50
+xclk clk clkr vddd 0 sg13g2_buf_4
+vstart starts 0 pwl({start})
+rstart starts startr 50
+xstart startb startr vddd 0 sg13g2_buf_2
+vstop stops 0 pwl({stop})
+rstop stops stopr 50
+xstop stopb stopr vddd 0 sg13g2_buf_2
+vrst a_rst_n 0 pwl(0 0 15n 0 15.05n {vdd})
+vcoarse a_coarse 0 {corner.coarse * vdd}
+vbypass a_bypass 0 {vdd}
+vt4 a_t4 0 {trim[4] * vdd}
+vt3 a_t3 0 {trim[3] * vdd}
+vt2 a_t2 0 {trim[2] * vdd}
+vt1 a_t1 0 {trim[1] * vdd}
+vt0 a_t0 0 {trim[0] * vdd}
+
+* CONVERTER
+xcore vdd 0 clk startb stopb iref range trim0 trim1 trim2 trim3 trim4 ring gate
++ s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b2 b3 b4 b5 b6 b7 b8 b9 q0 q1 tdc_core
+
+* LOGIC
+ainputs [a_rst_n a_coarse a_bypass a_t4 a_t3 a_t2 a_t1 a_t0 q1 q0 s1t3 s1t5 s2t3 s2t5 s3t3 s3t5
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 clk]
++ [d_rst_n d_coarse d_bypass d_t4 d_t3 d_t2 d_t1 d_t0 d_q1 d_q0 d_s1t3 d_s1t5 d_s2t3 d_s2t5 d_s3t3 d_s3t5
++ d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_clk] to_digital
+alogic [d_rst_n d_coarse d_bypass d_t4 d_t3 d_t2 d_t1 d_t0 d_q1 d_q0 d_s1t3 d_s1t5 d_s2t3 d_s2t5 d_s3t3 d_s3t5
++ d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_clk]
++ [d_range d_ring d_gate d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_valid d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tdc_logic
+aout [d_range d_ring d_gate d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_valid d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [l_range l_ring l_gate l_trim4 l_trim3 l_trim2 l_trim1 l_trim0
++ valid code5 code4 code3 code2 code1 code0] to_analog
+xbrange range l_range vddd 0 sg13g2_buf_1
+xbring ring l_ring vddd 0 sg13g2_buf_1
+xbgate gate l_gate vddd 0 sg13g2_buf_1
+xbt4 trim4 l_trim4 vddd 0 sg13g2_buf_1
+xbt3 trim3 l_trim3 vddd 0 sg13g2_buf_1
+xbt2 trim2 l_trim2 vddd 0 sg13g2_buf_1
+xbt1 trim1 l_trim1 vddd 0 sg13g2_buf_1
+xbt0 trim0 l_trim0 vddd 0 sg13g2_buf_1
+.model tdc_logic d_cosim simulation="{COSIM}" delay=10p
+.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
+tran 5p {length:.5e}
+wrdata converter.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
+meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
+print supply
+.endc
+"""
+
+
+def convert(corner, code, cycles):
+    """Codes and VALID bits for each cycle, and the average analog supply current."""
+    log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]))
+    names = ["v(clk)", "v(valid)"] + CODE_BITS + ["i(vdd)"]
+    wave = waveform(corner, "converter", names)
+    swing = (0.0, corner.vdd)
+    codes = sample_bus(wave, CODE_BITS, "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
+    valids = sample_bus(wave, ["v(valid)"], "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
+    first = WARMUP + LATENCY
+    picked = codes[first:first + len(cycles)]
+    flags = valids[first:first + len(cycles)]
+    if len(picked) != len(cycles):
+        raise BenchError(f"only {len(picked)} codes for {len(cycles)} cycles")
+    from tdc.bench import measured
+    return list(picked), list(flags), -measured(log, "supply")

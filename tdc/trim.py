@@ -1,0 +1,115 @@
+from tdc.bench import BenchError, deck, measured, run
+
+RING_STAGES = 9
+
+# Ring cell delay over line cell delay at the typical corner (trim bench, schematic). A line
+# cell after a long rest is slower than one that switched a period ago, and the coarse ring
+# switches continuously, so the search aims the ring at this ratio. The controller's count
+# targets are derived from the same figures.
+RING_RATIO = {0: 1.065, 1: 0.91}
+
+
+def bias_lines(corner):
+    return f"""
+vdd vdd 0 {corner.vdd}
+iref vdd iref dc 20u
+rsrc vdd iref 10meg
+vrange range 0 {corner.coarse * corner.vdd}
+vb0 tr0 0 {{b0*{corner.vdd}}}
+vb1 tr1 0 {{b1*{corner.vdd}}}
+vb2 tr2 0 {{b2*{corner.vdd}}}
+vb3 tr3 0 {{b3*{corner.vdd}}}
+vb4 tr4 0 {{b4*{corner.vdd}}}
+xbias vdd 0 iref range tr0 tr1 tr2 tr3 tr4 vbn vbp vbt tdc_bias
+"""
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def search_deck(corner):
+    """Successive approximation on stage 1's ring, one short transient a trial.
+
+    A bit is kept while the ring period is at or above 18 nominal cell delays, which is the
+    controller's rule of keeping it while the count is at or below its target."""
+    period = 2 * RING_STAGES * corner.td_nominal * RING_RATIO[corner.coarse]
+    settle = 1e-9 + period
+    stop = settle + 3.2 * period
+    steps = []
+    for bit in range(4, -1, -1):
+        steps.append(f"""
+alterparam b{bit} = 1
+reset
+tran 5p {stop:.4e}
+meas tran p{bit} trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
+let half = p{bit}/4
+echo "trial_{bit}_period = $&half"
+if half < {period / 2:.6e}
+  alterparam b{bit} = 0
+else
+  let code = code + {1 << bit}
+end""")
+    return f"""
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+{bias_lines(corner)}
+* The ring closes 0.3 ns in, after the line has settled from a defined state.
+vph ph 0 0
+vring ringp 0 pwl(0 0 0.3n 0 0.35n {corner.vdd})
+xdut vdd 0 0 ph ringp vbn vbp vbt out t3 t5 ro tdc_stage
+xload ro2 ro vdd 0 sg13g2_buf_1
+
+.control
+save ro
+let code = 0
+{''.join(steps)}
+echo "trim_code = $&code"
+.endc
+"""
+
+
+def search(corner):
+    log = run(corner, "trim_search", deck("Trim search on stage 1's ring", corner, search_deck(corner)))
+    code = measured(log, "trim_code")
+    if code != int(code) or not 0 <= code <= 31:
+        raise BenchError(f"trim search gave code {code}")
+    return int(code), log
+
+
+def timing_deck(corner, code):
+    """Ring period and line delay of stage 1 at one code."""
+    period = 2 * RING_STAGES * corner.td_nominal
+    settle = 1e-9 + period
+    ring_stop = settle + 3.2 * period
+    values = " ".join(f"b{bit}={value}" for bit, value in enumerate(bits(code)))
+    line_stop = 1.5e-9 + 20 * corner.td_nominal + 1e-9
+    return f"""
+.param {values} ring=1
+{bias_lines(corner)}
+vring ringp 0 pwl(0 0 0.3n 0 0.35n {{ring*{corner.vdd}}})
+vph php 0 pwl(0 0 0.1n 0 0.15n {{(1-ring)*{corner.vdd}}})
+vin inp 0 pwl(0 0 1.5n 0 1.55n {{(1-ring)*{corner.vdd}}})
+rin inp in 50
+xdut vdd 0 in php ringp vbn vbp vbt out t3 t5 ro tdc_stage
+xload ro2 ro vdd 0 sg13g2_buf_1
+
+.control
+save ro xdut.c2 xdut.c8
+tran 5p {ring_stop:.4e}
+meas tran ringp trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
+let half = ringp/4
+echo "ring_half_period = $&half"
+alterparam ring = 0
+reset
+tran 5p {line_stop:.4e}
+meas tran c2 when v(xdut.c2)={corner.vdd / 2} cross=1 td=1.5n
+meas tran c8 when v(xdut.c8)={corner.vdd / 2} cross=1 td=1.5n
+let cell = (c8 - c2)/6
+echo "line_cell_delay = $&cell"
+.endc
+"""
+
+
+def timing(corner, code):
+    log = run(corner, "trim_timing", deck("Ring and line of stage 1", corner, timing_deck(corner, code)))
+    return measured(log, "ring_half_period"), measured(log, "line_cell_delay")

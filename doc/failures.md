@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure met while building the first circuit, with its cause and the fix or the
+reason it stands. Figures name the bench and say schematic or model.
+
+## The fine cell cannot reach 40 ps at the slow corner
+
+The fine range needs at most 36 ps a cell at trim code 31 at the slow corner (ss, 1.08 V, -20 C),
+and at least 48 ps at code 0 at the fast corner. We recorded three attempts with the line bench
+(ten loaded cells, schematic):
+
+| Attempt | Cell and bias | tt code 0 / 16 / 31 (ps) | slow code 31 (ps) | fast code 0 (ps) |
+|---|---|---|---|---|
+| 1 | gate switch between inverter and starve device, fine diode 0.5 um | 55.0 / 51.7 / 49.5 | not run | not run |
+| 2 | fine diode 0.15 um | 42.9 / 41.7 / 41.0 | 64.8 | 31.4 |
+| 3 | weak fine diode (0.15/0.4 um), starve devices near full drive | 40.0 / 39.6 / 39.5 | 62.9 | 28.8 |
+
+The floor is the process, not the starving. A plain inverter of the cell's size at fan-out one,
+with no gating and no starve device, was 40 to 44 ps at the slow corner in the same bench. Any
+gated cell adds a series device to that, so 36 ps is out of reach on sg13_lv at 1.08 V and -20 C.
+The same starving that sets the delay gives the trim its range, so near full drive the trim
+moves the fine delay by only 5 %.
+
+We kept the cell that centres the typical corner: a fine diode of 0.5 um (41.2 / 40.0 / 39.2 ps
+at tt, 60.1 ps at slow code 31, 30.5 ps at fast code 0). lsb_fine is pending at the slow and
+fast corners with these figures.
+
+## Wide single-finger devices in the PSP models
+
+A diode-connected sg13_lv_pmos of 52 um in one finger needed more gate drive than one of 8 um at
+the same current, and the coarse range responded backwards to its diode width. Every device
+wider than about 8 um is now split into fingers of at most 4 um (ng), which is also how it
+will be drawn.
+
+## Range switches in series with the diodes
+
+The coarse range first switched the added diode width with a PMOS in the drain path, whose gate
+drive was only VBP. Its drop moved VBP by tens of millivolts. The switches now sit at the
+sources of the added devices, with full gate drive.
+
+## Line enables slower than the reset
+
+The first stage drove fifteen switch gates from a two-input gate, and its enable fell 0.5 ns
+after RESUME ended. The reset pulse overlapped enabled cells and could not set the rest levels.
+The enable now has a tapered driver, and the reset starts one delay gate after the phase rises.
