@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check clean
+.PHONY: all run test signoff check ramp-corners cal clean
 
 all: cosim
 
@@ -11,6 +11,7 @@ include mk/rtl.mk
 # The converter at one corner, printing its codes
 run: cosim
 	signoff sim signoff/tdc.toml ramp --corner $(CORNER) --at coarse=$(COARSE) --samples 0
+	@grep -h "^code_\|^end_" build/signoff/tdc.sim.ramp/spec/ramp/$(CORNER)_coarse_$(COARSE).0/command.log
 
 # Unit tests of the measurement scripts and the logic
 test: cosim
@@ -24,6 +25,17 @@ signoff: cosim
 check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# RECORDS TOO LONG FOR CI
+ramp-corners: cosim
+	for corner in slow fast; do for coarse in 0 1; do \
+	  TDC_RAMP_ALL=1 signoff sim signoff/tdc.toml ramp --corner $$corner --at coarse=$$coarse --samples 0; \
+	done; done
+
+cal: cosim
+	for corner in slow fast; do for coarse in 0 1; do \
+	  signoff sim records/cal.toml cal --corner $$corner --at coarse=$$coarse --samples 0; \
+	done; done
 
 clean:
 	rm -rf build

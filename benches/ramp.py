@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
+import os
 import sys
 
-from tdc.bench import corner_from_env
+from tdc.bench import BenchError, corner_from_env, cpu_seconds
 from tdc.converter import START_AT, convert
 from tdc.ramp import end_case_errors, ramp_figures
 from tdc.search import print_figures
@@ -23,6 +24,12 @@ def stimulus(corner):
 
 def main():
     corner = corner_from_env()
+
+    # A whole-converter run takes about half an hour of CPU, so CI runs the typical corner at
+    # 100 MS/s only. make ramp-corners sets TDC_RAMP_ALL and records the others.
+    if (corner.name != "tt" or corner.msps != 100) and not os.environ.get("TDC_RAMP_ALL"):
+        raise BenchError(f"not run in CI at {corner.name}, {corner.msps:g} MS/s: "
+                         "whole-converter runs are limited to the typical corner (make ramp-corners)")
     code, _ = search(corner)
     intervals, cycles = stimulus(corner)
     codes, valids, supply = convert(corner, code, cycles)
@@ -40,6 +47,7 @@ def main():
     }
     figures.update({f"code_{k}": value for k, value in enumerate(codes[:STEPS])})
     figures.update({f"end_{name}": value for name, value in zip(END_CASES, ends)})
+    figures["cpu_s"] = cpu_seconds()
     print_figures(figures)
 
 

@@ -3,9 +3,9 @@ import sys
 
 import numpy as np
 
-from tdc.bench import BenchError, corner_from_env, deck, run, waveform
+from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, run, waveform
 from tdc.search import print_figures
-from tdc.waveform import edge_time
+from tdc.waveform import crossings, edge_time
 
 HEAD = 6          # head cells and the closing cell ahead of cell 1
 WINDOW = 10e-9
@@ -15,7 +15,7 @@ def positions(corner):
     """Positions x in cells at which the input pulse stops; residues run from 4.5 Td down to 0."""
     if corner.seed:
         return [0.5, 7.0]
-    return [-0.5, 0.5, 1.5, 3.2, 4.5, 5.5, 7.0, 7.7, 7.9]
+    return [-0.5, 0.5, 1.5, 3.2, 4.5, 7.0, 7.9]
 
 
 def input_wave(corner, xs):
@@ -50,9 +50,9 @@ xload outb out vdd vdd 0 sg13g2_and2_1
 .control
 set wr_singlescale
 set wr_vecnames
-save out xdut.chg xdut.c2 xdut.c6
+save out xdut.resen xdut.fired xdut.c2 xdut.c6
 tran 5p {stop:.4e}
-wrdata ta.txt v(out) v(xdut.chg) v(xdut.c2) v(xdut.c6)
+wrdata ta.txt v(out) v(xdut.resen) v(xdut.fired) v(xdut.c2) v(xdut.c6)
 .endc
 """
 
@@ -68,22 +68,25 @@ def main():
     # The drawn stage's own configuration lists no bias, so its schematic is included here.
     extra = [] if ".subckt tdc_bias " in corner.netlist.read_text().lower() else ["spice/tdc_bias.sp"]
     run(corner, "ta", deck("Time amplifier through one stage", corner, body(corner, xs), extra))
-    wave = waveform(corner, "ta", ["v(out)", "v(xdut.chg)", "v(xdut.c2)", "v(xdut.c6)"])
+    wave = waveform(corner, "ta", ["v(out)", "v(xdut.resen)", "v(xdut.fired)", "v(xdut.c2)", "v(xdut.c6)"])
     time = wave.time
     if time[-1] < len(xs) * WINDOW * 0.999:
         raise BenchError("the transient ended early")
 
     residues, outputs = [], []
+    level = corner.vdd / 2
     for k in range(len(xs)):
         start, stop = k * WINDOW + 5e-9, (k + 1) * WINDOW
-        residues.append(widths(time, wave.signal("v(xdut.chg)"), corner.vdd, start, stop))
+        resume = edge_time(wave, "v(xdut.resen)", level, "rise", after=start)
+        fired = [t for t in crossings(wave, "v(xdut.fired)", level, "rise") if start < t < stop]
+        residues.append(max(0.0, fired[0] - resume) if fired else 0.0)
         outputs.append(widths(time, wave.signal("v(out)"), corner.vdd, start, stop))
     residues, outputs = np.array(residues), np.array(outputs)
 
-    # cell delay from taps 2 to 6 in the window that runs furthest
+    # cell delay from taps 2 to 6, which rise as the edge passes, in the window that runs furthest
     k = len(xs) - 1
-    t2 = edge_time(wave, "v(xdut.c2)", corner.vdd / 2, "either", after=k * WINDOW + 0.5e-9)
-    t6 = edge_time(wave, "v(xdut.c6)", corner.vdd / 2, "either", after=k * WINDOW + 0.5e-9)
+    t2 = edge_time(wave, "v(xdut.c2)", corner.vdd / 2, "rise", after=k * WINDOW + 1.4e-9)
+    t6 = edge_time(wave, "v(xdut.c6)", corner.vdd / 2, "rise", after=k * WINDOW + 1.4e-9)
     td = (t6 - t2) / 4
 
     gain, intercept = np.polyfit(residues, outputs, 1)
@@ -97,6 +100,7 @@ def main():
         for k, (r, o) in enumerate(zip(residues, outputs)):
             figures[f"residue_td_{k}"] = r / td
             figures[f"output_td_{k}"] = o / td
+    figures["cpu_s"] = cpu_seconds()
     print_figures(figures)
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from tdc.bench import corner_from_env
+from tdc.bench import corner_from_env, cpu_seconds
 from tdc.search import print_figures
 from tdc.trim import RING_STAGES, search, timing
 
@@ -12,6 +12,7 @@ def main():
     half_period, cell = timing(corner, code)
     ring_cell = half_period / RING_STAGES
     print_figures({
+        "cpu_s": cpu_seconds(),
         "trim_code": code,
         "td_ps": cell * 1e12,
         "lsb_ps": cell / 8 * 1e12,

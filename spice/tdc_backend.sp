@@ -1,4 +1,3 @@
-* Back end: a gated line of ten cells read by nine decision latches
 .include tdc_cell.sp
 .include tdc_close.sp
 .include tdc_latch.sp

@@ -1,4 +1,3 @@
-* Trimmed, range-scaled bias for the delay lines and time amplifiers
 .subckt tdc_bias VDD VSS IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP VBT
 .param wfn=0.5u wcn=12u wfp=1u wcp=70u ngn=3 ngp=18
 
@@ -7,13 +6,13 @@ XMR IREF IREF VSS VSS sg13_lv_nmos w=1u l=2u m=50  ; 20 uA in 50 units, long for
 XMB SUM IREF VSS VSS sg13_lv_nmos w=1u l=2u m=50   ; base current, 1x IREF
 
 * TRIM DAC, 2 % OF THE BASE A STEP
-XMD0 D0 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=1
-XMD1 D1 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=2
+XMD0 D0 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=1    ; one unit, 2 % of the base
+XMD1 D1 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=2    ; binary weights of the unit
 XMD2 D2 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=4
 XMD3 D3 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=8
 XMD4 D4 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=16
 XMS0 SUM TRIM0 D0 VSS sg13_lv_nmos w=0.5u l=0.13u  ; steering switches, drop well under 50 mV
-XMS1 SUM TRIM1 D1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMS1 SUM TRIM1 D1 VSS sg13_lv_nmos w=0.5u l=0.13u  ; switch width follows the bit's current
 XMS2 SUM TRIM2 D2 VSS sg13_lv_nmos w=1u l=0.13u
 XMS3 SUM TRIM3 D3 VSS sg13_lv_nmos w=2u l=0.13u
 XMS4 SUM TRIM4 D4 VSS sg13_lv_nmos w=4u l=0.13u
@@ -23,7 +22,7 @@ XPS SUM SUM VDD VDD sg13_lv_pmos w=4u l=1u         ; fixed diode for the trimmed
 XPN VBN SUM VDD VDD sg13_lv_pmos w=4u l=1u         ; copy into the NMOS range diode
 XPX NX SUM VDD VDD sg13_lv_pmos w=4u l=1u          ; copy into the fixed NMOS diode
 XPT VBT SUM VDD VDD sg13_lv_pmos w=4u l=1u         ; copy into the amplifier's range diode
-XNX NX NX VSS VSS sg13_lv_nmos w=2u l=1u
+XNX NX NX VSS VSS sg13_lv_nmos w=2u l=1u           ; fixed diode, long for an accurate copy
 XNY VBP NX VSS VSS sg13_lv_nmos w=2u l=1u          ; pulls the sum from the PMOS range diode
 
 * RANGE DIODES
@@ -31,20 +30,20 @@ XNY VBP NX VSS VSS sg13_lv_nmos w=2u l=1u          ; pulls the sum from the PMOS
 XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u  ; fine diode, sized for 40 ps at mid code
 XNC VBN VBN NC VSS sg13_lv_nmos w={wcn} l=0.13u ng={ngn}    ; added in the coarse range
 XNCS NC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u     ; source switch at full gate drive
-XPF VBP VBP VDD VDD sg13_lv_pmos w={wfp} l=0.13u
-XPC VBP VBP PC VDD sg13_lv_pmos w={wcp} l=0.13u ng={ngp}
-XPCS PC RANGEB VDD VDD sg13_lv_pmos w=8u l=0.13u
-XINV RANGEB RANGE VDD VSS sg13g2_inv_1
+XPF VBP VBP VDD VDD sg13_lv_pmos w={wfp} l=0.13u  ; fine diode, twice the NMOS
+XPC VBP VBP PC VDD sg13_lv_pmos w={wcp} l=0.13u ng={ngp}  ; added in the coarse range, balances rise and fall
+XPCS PC RANGEB VDD VDD sg13_lv_pmos w=8u l=0.13u    ; source switch at full gate drive
+XINV RANGEB RANGE VDD VSS sg13g2_inv_1              ; static select, smallest inverter
 
 * AMPLIFIER RANGE DIODE
 * The fine cells run near their speed limit, so their delay is not inverse to the current.
 * The time amplifier takes a current that is: one unit carries the sum (fine) or a quarter (coarse).
-XTF VBT VBT VSS VSS sg13_lv_nmos w=1u l=1u
-XTC VBT VBT TC VSS sg13_lv_nmos w=1u l=1u m=3
-XTCS TC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u
+XTF VBT VBT VSS VSS sg13_lv_nmos w=1u l=1u         ; one unit of the amplifier's mirrors
+XTC VBT VBT TC VSS sg13_lv_nmos w=1u l=1u m=3     ; three more units in the coarse range
+XTCS TC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u    ; source switch
 
 * DECOUPLING
 XCN VBN VSS cap_cmim w=20u l=20u                   ; about 0.6 pF, holds VBN against gate kick-back
-XCP VDD VBP cap_cmim w=20u l=20u
-XCT VBT VSS cap_cmim w=10u l=10u
+XCP VDD VBP cap_cmim w=20u l=20u                   ; the same for VBP
+XCT VBT VSS cap_cmim w=10u l=10u                   ; smaller, VBT drives only mirror gates
 .ends tdc_bias

@@ -1,4 +1,3 @@
-* Closing cell: a gated cell with a two-input front
 * Both fronts share the starve devices, so the ring's ninth stage delays like the other eight.
 .subckt tdc_close VDD VSS A B Y T ENA ENAB ENR ENRB RN RP VBN VBP
 
@@ -10,18 +9,18 @@ XMPWR P1 ENRB P2R VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; ring front switch
 XMPIR Y B P2R VDD sg13_lv_pmos w=4u l=0.13u ng=2     ; ring front inverter
 
 * NMOS STACK
-XMNIA Y A N2A VSS sg13_lv_nmos w=2u l=0.13u
-XMNWA N2A ENA N1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMNIR Y B N2R VSS sg13_lv_nmos w=2u l=0.13u
-XMNWR N2R ENR N1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMNS N1 VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMNIA Y A N2A VSS sg13_lv_nmos w=2u l=0.13u         ; line front, as the gated cell
+XMNWA N2A ENA N1 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; line front switch
+XMNIR Y B N2R VSS sg13_lv_nmos w=2u l=0.13u         ; ring front, as the gated cell
+XMNWR N2R ENR N1 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; ring front switch
+XMNS N1 VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; starve, shared by both fronts
 
 * RESET
-XMRN Y RN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMRP Y RP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMRN Y RN VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; reset, as the gated cell
+XMRP Y RP VDD VDD sg13_lv_pmos w=0.5u l=0.13u        ; reset, tied off
 
 * TAP BUFFER
-XMTN T Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMTP T Y VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMTN T Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; tap buffer, as the gated cell
+XMTP T Y VDD VDD sg13_lv_pmos w=0.45u l=0.13u        ; tap buffer
 CW Y VSS 0.7f                                        ; estimated wire, longer for the ring return
 .ends tdc_close

@@ -1,4 +1,3 @@
-* Analog top: front end, bias, three stages, back end and ring divider
 * The leaf cells are listed for sign-off and come from their own files, so nothing is included here.
 .subckt tdc_core VDD VSS CLK START STOP IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RING GATE
 + S1T3 S1T5 S2T3 S2T5 S3T3 S3T5 B1 B2 B3 B4 B5 B6 B7 B8 B9 Q0 Q1

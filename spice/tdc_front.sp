@@ -1,4 +1,3 @@
-* Front end: START and STOP edge flip-flops and the interval pulse
 .include tdc_cell.sp
 .subckt tdc_front VDD VSS START STOP PH VBN VBP PULSE
 

@@ -1,4 +1,3 @@
-* Decision latch: edge-triggered at the window's close, never reset
 * A kit flip-flop is used because its master-slave pair resolves a tap caught mid-swing well
 * inside t_dec. Its reset is tied off so the bits hold for a whole period.
 .subckt tdc_latch VDD VSS D CLK Q QN

@@ -1,4 +1,3 @@
-* Pipeline stage: gated line, decision latches, selector and time amplifier
 .include tdc_cell.sp
 .include tdc_close.sp
 .include tdc_latch.sp
@@ -47,11 +46,11 @@ XL3 VDD VSS TC3 PHB T3 T3N tdc_latch
 XL5 VDD VSS TC5 PHB T5 T5N tdc_latch
 
 * RESIDUE AND AMPLIFIER
-* The residue is timed from the enable that the cells see, so the drivers' delay after RESUME
-* is not doubled by the amplifier.
-XRE RESEN RESUME EN VDD VSS sg13g2_and2_1
-XSEL VDD VSS T3 T3N T5 T5N TC4 TC6 TC8 RESEN CHG DONE tdc_select
-XTA VDD VSS VBT RST CHG DONE OUT tdc_ta
+* The residue runs from the enable that the cells see to the selected tap, so the drivers'
+* delay after RESUME is not doubled by the amplifier. A tap that fired before gives none.
+XRE RESEN RESUME EN VDD VSS sg13g2_and2_1    ; one small load on the enable net
+XSEL VDD VSS T3 T3N T5 T5N TC4 TC6 TC8 FIRED tdc_select
+XTA VDD VSS VBT RST RESEN FIRED OUT tdc_ta
 
 * RING OUTPUT
 XRO RO TC8 VDD VSS sg13g2_buf_2

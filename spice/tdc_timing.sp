@@ -1,4 +1,3 @@
-* Window timing of a line: reset pulse, window and RESUME
 .subckt tdc_timing VDD VSS PH RING RST RSTB WIN RESUME
 
 * RESET

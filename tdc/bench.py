@@ -118,3 +118,10 @@ def measured(log, name):
         return float(found[-1])
     except ValueError as error:
         raise BenchError(f"{name} = {found[-1]} is not a number") from error
+
+
+def cpu_seconds():
+    """CPU time of the simulations this bench has run so far."""
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

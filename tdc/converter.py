@@ -2,7 +2,7 @@ from tdc.bench import ROOT, BenchError, deck, run, waveform
 from tdc.waveform import sample_bus
 
 COSIM = ROOT / "build" / "cosim" / "tdc_cosim.so"
-WARMUP = 5        # cycles for reset, the range synchroniser and bias settling
+WARMUP = 4        # cycles for reset, the range synchroniser and bias settling
 LATENCY = 3       # CODE is registered three cycles after the START cycle
 START_AT = 1.5e-9
 EDGE = 30e-12
@@ -83,6 +83,7 @@ xbt3 trim3 l_trim3 vddd 0 sg13g2_buf_1
 xbt2 trim2 l_trim2 vddd 0 sg13g2_buf_1
 xbt1 trim1 l_trim1 vddd 0 sg13g2_buf_1
 xbt0 trim0 l_trim0 vddd 0 sg13g2_buf_1
+.option xtrtol=7
 .model tdc_logic d_cosim simulation="{COSIM}" delay=10p
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
@@ -91,7 +92,7 @@ xbt0 trim0 l_trim0 vddd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
-tran 5p {length:.5e}
+tran 20p {length:.5e} uic
 wrdata converter.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
 print supply

@@ -43,3 +43,22 @@ sources of the added devices, with full gate drive.
 The first stage drove fifteen switch gates from a two-input gate, and its enable fell 0.5 ns
 after RESUME ended. The reset pulse overlapped enabled cells and could not set the rest levels.
 The enable now has a tapered driver, and the reset starts one delay gate after the phase rises.
+
+## A line cell remembers its last transition
+
+The coarse ring of stage 1 ran 9 % faster per stage than the line of the same stage timed
+after a long rest (trim bench at tt, 149 ps against 163 ps at code 16). A line bench that fed
+edges every 2.7 ns gave 139 ps against 169 ps for an isolated edge, so the delay depends on the
+time since the cell last switched. The inner nodes of the three-high stacks settle through
+starved devices, slowly in the coarse range. In the fine range the closing cell's second front
+makes the ring 6.5 % slow instead. The trim search and the controller's count targets now aim
+the ring at the ratio measured at tt (1.065 fine, 0.91 coarse). The ring-against-line row stays
+open, because the ratio moves with code and corner.
+
+## The first time amplifier missed its gain in the fine range
+
+The first amplifier switched its charge cascode from a CHG pulse made by kit gates. Residues of
+one or two fine cells (40 to 80 ps) were passed as runts, so the gain read 1.78 at tt fine,
+although its static mirror ratio was 1.99. Its offset of 15 to 22 cells also differed between
+the ranges, so no head length could cancel it. The amplifier was reworked with level-driven
+series steering switches and a replica comparator that starts the output pulse.
