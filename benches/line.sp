@@ -34,7 +34,7 @@ x11 vdd 0 a10 a11 t11 vdd 0 0 rstb vbn vbp tdc_cell
 
 .control
 set num_threads=1
-save a3 a2 a4 a6 a8 a10 vbn vbp
+save a2 a4 a6 a8 a10 vbn vbp
 foreach code 0 16 31
   let c = $code
   let b = c
@@ -56,11 +56,7 @@ foreach code 0 16 31
   tran 2p 14n 5n
   meas tran t2 when v(a2)=0.5*{vdd} cross=1
   meas tran t10 when v(a10)=0.5*{vdd} cross=1
-  meas tran t3 when v(a4)=0.5*{vdd} cross=1
-  meas tran t3x when v(a3)=0.5*{vdd} cross=1
-  let td = (t10 - t2)/8
-  let tda = t3x - t2
-  echo "odd_code$code = $&tda"
+  let td = (t10 - t2)/8*1e12
   echo "td_ps_code$code = $&td"
   meas tran vbn_v find v(vbn) at=5.9n
   meas tran vbp_v find v(vbp) at=5.9n
