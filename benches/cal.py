@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-import sys
 
 import numpy as np
 
-from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, measured, run, waveform
-from tdc.converter import COSIM
+from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, measured, run, waveform
+from tdc.converter import COSIM, logic
 from tdc.search import best_code, print_figures
 from tdc.trim import RING_RATIO, RING_STAGES, bias_lines, bits
 from tdc.waveform import crossings
@@ -13,6 +12,7 @@ WAIT = 8
 WINDOW = {0: 8, 1: 32}
 TARGET = {0: 104, 1: 122}   # the controller's count targets (rtl/tdc_cosim.v)
 SEARCH_STEPS = 5
+LOOP_INPUTS = ["a_rst_n", "a_coarse"] + ["a_zero"] * 6 + ["q1", "q0"] + ["a_zero"] * 15 + ["clk"]
 
 
 def sweep_deck(corner):
@@ -65,29 +65,7 @@ xbias vdd 0 iref range trim0 trim1 trim2 trim3 trim4 vbn vbp vbt tdc_bias
 xdut vdd 0 0 clk ring vbn vbp vbt out t3 t5 ro tdc_stage
 xdiv vdd 0 ro gate q0 q1 tdc_ringdiv
 
-ainputs [a_rst_n a_coarse a_zero a_zero a_zero a_zero a_zero a_zero q1 q0 a_zero a_zero a_zero a_zero a_zero a_zero
-+ a_zero a_zero a_zero a_zero a_zero a_zero a_zero a_zero a_zero clk]
-+ [d_rst_n d_coarse d_bypass d_t4 d_t3 d_t2 d_t1 d_t0 d_q1 d_q0 d_s1t3 d_s1t5 d_s2t3 d_s2t5 d_s3t3 d_s3t5
-+ d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_clk] to_digital
-alogic [d_rst_n d_coarse d_bypass d_t4 d_t3 d_t2 d_t1 d_t0 d_q1 d_q0 d_s1t3 d_s1t5 d_s2t3 d_s2t5 d_s3t3 d_s3t5
-+ d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_clk]
-+ [d_range d_ring d_gate d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+ d_valid d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tdc_logic
-aout [d_range d_ring d_gate d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
-+ [l_range l_ring l_gate l_trim4 l_trim3 l_trim2 l_trim1 l_trim0] to_analog
-xbrange range l_range vddd 0 sg13g2_buf_1
-xbring ring l_ring vddd 0 sg13g2_buf_1
-xbgate gate l_gate vddd 0 sg13g2_buf_1
-xbt4 trim4 l_trim4 vddd 0 sg13g2_buf_1
-xbt3 trim3 l_trim3 vddd 0 sg13g2_buf_1
-xbt2 trim2 l_trim2 vddd 0 sg13g2_buf_1
-xbt1 trim1 l_trim1 vddd 0 sg13g2_buf_1
-xbt0 trim0 l_trim0 vddd 0 sg13g2_buf_1
-.option xtrtol=7
-.model tdc_logic d_cosim simulation="{COSIM}" delay=10p
-.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
-
+{logic(corner, LOOP_INPUTS)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -111,7 +89,7 @@ def main():
     best = best_code(halves, target_half)
 
     # CLOSED LOOP FROM RESET
-    run(corner, "loop", deck("Calibration loop", corner, loop_deck(corner)))
+    run(corner, "loop", deck("Calibration loop", corner, loop_deck(corner)), timeout=7000)
     names = ["v(range)", "v(gate)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vbn)", "v(vbp)"]
     wave = waveform(corner, "loop", names)
     level = corner.vdd / 2
@@ -147,8 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"cal bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("cal", main)

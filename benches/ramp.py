@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 import os
-import sys
 
-from tdc.bench import BenchError, corner_from_env, cpu_seconds
+from tdc.bench import BenchError, corner_from_env, cpu_seconds, entry
 from tdc.converter import START_AT, convert
 from tdc.ramp import end_case_errors, ramp_figures
 from tdc.search import print_figures
@@ -52,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"ramp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("ramp", main)

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-import sys
 
 import numpy as np
 
-from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, run, waveform
+from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run, waveform
 from tdc.search import print_figures
 from tdc.waveform import crossings, edge_time
 
@@ -105,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"ta bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("ta", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-import sys
 
-from tdc.bench import corner_from_env, cpu_seconds
+from tdc.bench import corner_from_env, cpu_seconds, entry
 from tdc.search import print_figures
 from tdc.trim import RING_STAGES, search, timing
 
@@ -22,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry("trim", main)

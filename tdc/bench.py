@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -125,3 +126,12 @@ def cpu_seconds():
     import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def entry(name, main):
+    """Run a bench's main and turn any failure into a message and a non-zero exit."""
+    try:
+        main()
+    except Exception as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

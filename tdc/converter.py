@@ -1,4 +1,4 @@
-from tdc.bench import ROOT, BenchError, deck, run, waveform
+from tdc.bench import ROOT, BenchError, deck, measured, run, waveform
 from tdc.waveform import sample_bus
 
 COSIM = ROOT / "build" / "cosim" / "tdc_cosim.so"
@@ -8,6 +8,39 @@ START_AT = 1.5e-9
 EDGE = 30e-12
 
 CODE_BITS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+
+PINS = ["range", "ring", "gate", "trim4", "trim3", "trim2", "trim1", "trim0"]
+FLAGS = ["valid", "code5", "code4", "code3", "code2", "code1", "code0"]
+
+
+def logic(corner, inputs):
+    """The controller in d_cosim with its bridges, and kit buffers on the pins it drives.
+
+    The input vector's nodes come most significant first: RST_N, COARSE, CAL_BYPASS,
+    TRIM_IN[4:0], Q1, Q0, S1_T3, S1_T5, S2_T3, S2_T5, S3_T3, S3_T5, B[9:1], CLK."""
+    if len(inputs) != 26:
+        raise BenchError(f"the logic takes 26 inputs, not {len(inputs)}")
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing; run make cosim first")
+    vdd = corner.vdd
+    digital_in = " ".join(f"d_in{index}" for index in range(len(inputs)))
+    digital_out = " ".join(f"d_{node}" for node in PINS + FLAGS)
+    bridged = " ".join([f"l_{pin}" for pin in PINS] + FLAGS)
+    buffers = "\n".join(f"xb{pin} {pin} l_{pin} vddd 0 sg13g2_buf_1" for pin in PINS)
+    return f"""
+ainputs [{' '.join(inputs)}] [{digital_in}] to_digital
+alogic [{digital_in}] [{digital_out}] tdc_logic
+aout [{digital_out}] [{bridged}] to_analog
+{buffers}
+.option xtrtol=7
+.model tdc_logic d_cosim simulation="{COSIM}" delay=10p
+.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
+"""
+
+
+CONVERTER_INPUTS = ["a_rst_n", "a_coarse", "a_bypass", "a_t4", "a_t3", "a_t2", "a_t1", "a_t0", "q1", "q0", "s1t3", "s1t5", "s2t3", "s2t5", "s3t3", "s3t5", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "clk"]
 
 
 def edges(corner, cycles):
@@ -27,8 +60,6 @@ def edges(corner, cycles):
 
 
 def body(corner, code, cycles):
-    if not COSIM.is_file():
-        raise BenchError(f"{COSIM} is missing; run make cosim first")
     vdd = corner.vdd
     start, stop = edges(corner, cycles)
     length = (WARMUP + len(cycles) + LATENCY + 1) * corner.period
@@ -63,36 +94,12 @@ xcore vdd 0 clk startb stopb iref range trim0 trim1 trim2 trim3 trim4 ring gate
 + s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b2 b3 b4 b5 b6 b7 b8 b9 q0 q1 tdc_core
 
 * LOGIC
-ainputs [a_rst_n a_coarse a_bypass a_t4 a_t3 a_t2 a_t1 a_t0 q1 q0 s1t3 s1t5 s2t3 s2t5 s3t3 s3t5
-+ b9 b8 b7 b6 b5 b4 b3 b2 b1 clk]
-+ [d_rst_n d_coarse d_bypass d_t4 d_t3 d_t2 d_t1 d_t0 d_q1 d_q0 d_s1t3 d_s1t5 d_s2t3 d_s2t5 d_s3t3 d_s3t5
-+ d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_clk] to_digital
-alogic [d_rst_n d_coarse d_bypass d_t4 d_t3 d_t2 d_t1 d_t0 d_q1 d_q0 d_s1t3 d_s1t5 d_s2t3 d_s2t5 d_s3t3 d_s3t5
-+ d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_clk]
-+ [d_range d_ring d_gate d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+ d_valid d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tdc_logic
-aout [d_range d_ring d_gate d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+ d_valid d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [l_range l_ring l_gate l_trim4 l_trim3 l_trim2 l_trim1 l_trim0
-+ valid code5 code4 code3 code2 code1 code0] to_analog
-xbrange range l_range vddd 0 sg13g2_buf_1
-xbring ring l_ring vddd 0 sg13g2_buf_1
-xbgate gate l_gate vddd 0 sg13g2_buf_1
-xbt4 trim4 l_trim4 vddd 0 sg13g2_buf_1
-xbt3 trim3 l_trim3 vddd 0 sg13g2_buf_1
-xbt2 trim2 l_trim2 vddd 0 sg13g2_buf_1
-xbt1 trim1 l_trim1 vddd 0 sg13g2_buf_1
-xbt0 trim0 l_trim0 vddd 0 sg13g2_buf_1
-.option xtrtol=7
-.model tdc_logic d_cosim simulation="{COSIM}" delay=10p
-.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=20p t_fall=20p)
-
+{logic(corner, CONVERTER_INPUTS)}
 .control
 set wr_singlescale
 set wr_vecnames
 save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
-tran 20p {length:.5e} uic
+tran 50p {length:.5e} uic
 wrdata converter.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
 print supply
@@ -102,7 +109,7 @@ print supply
 
 def convert(corner, code, cycles):
     """Codes and VALID bits for each cycle, and the average analog supply current."""
-    log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]))
+    log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]), timeout=5400)
     names = ["v(clk)", "v(valid)"] + CODE_BITS + ["i(vdd)"]
     wave = waveform(corner, "converter", names)
     swing = (0.0, corner.vdd)
@@ -113,5 +120,4 @@ def convert(corner, code, cycles):
     flags = valids[first:first + len(cycles)]
     if len(picked) != len(cycles):
         raise BenchError(f"only {len(picked)} codes for {len(cycles)} cycles")
-    from tdc.bench import measured
     return list(picked), list(flags), -measured(log, "supply")

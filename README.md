@@ -46,6 +46,18 @@ cell (`tdc_close`) shares its starve devices between a line front and a ring fro
 amplifier (`tdc_ta`, `tdc_comp`) takes its current from VBT, a mirror of the trimmed sum that is
 divided by four in the coarse range.
 
+## Where this circuit departs from the plan
+
+- The bias has a third output, VBT, for the time amplifiers. The fine cells run close to their
+  speed limit, so their delay is not inverse to the starve current, and the amplifiers need a
+  current that is (one unit carries the trimmed sum in the fine range, a quarter in coarse).
+- A gated cell's enable switch sits between the inverter and the starve device, so the starve
+  gates stay on VBN and VBP and no gating charge is drawn from the bias.
+- The reset pulse starts one delay gate after the phase rises, so START is accepted from
+  1.5 ns after CLK rises, and t_dec is about 1 ns so the next stage's window is open first.
+- The controller's count targets are 104 (fine) and 122 (coarse), aimed at the ratio of ring
+  to line cell delay measured at the typical corner, not at 18 nominal cell delays.
+
 ## Using it
 
 The tools the project needs are on the machine image: ngspice 45 with d_cosim, Verilator,

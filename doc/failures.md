@@ -61,4 +61,18 @@ The first amplifier switched its charge cascode from a CHG pulse made by kit gat
 one or two fine cells (40 to 80 ps) were passed as runts, so the gain read 1.78 at tt fine,
 although its static mirror ratio was 1.99. Its offset of 15 to 22 cells also differed between
 the ranges, so no head length could cancel it. The amplifier was reworked with level-driven
-series steering switches and a replica comparator that starts the output pulse.
+series steering switches and a replica comparator that starts the output pulse. On its own
+bench the rework gave a gain of 2.9 in the fine range and did not work in the coarse range,
+where both comparators take a quarter of the current and the replica trips 4.4 ns late. Inside
+the stage it gives no output pulse when the residue is zero (ta bench at tt, fine: residues of
+4.5 to 6.2 cells give outputs of about 20 cells, a zero residue gives none). Both faults stand.
+The review of the changed plan proposes timing the offset with matched cells instead of a
+voltage step (doc/design_review.rst, C2).
+
+## The stage's operating point fails at the slow corner
+
+At ss, 1.08 V and -20 C ngspice finds no operating point for tdc_stage with its bias, through
+gmin and source stepping, with or without the amplifier. The trim and ta benches therefore
+fail at the slow corner, and their rows are open there. The line bench, whose cells are
+enabled at the start, converges. A defined start of the line (enabled, input low) before the
+reset is the likely cure and is not built yet.

@@ -1,0 +1,38 @@
+# TDC datasheet (first circuit, schematic)
+
+The converter measures the interval from a rising START edge to a rising STOP edge and gives a
+6-bit code three clock cycles later. All figures here come from the schematic at the corners of
+the sign-off configuration; none comes from a drawn layout yet. The measured table, with the
+run that made each figure, is in the README.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | 100 MHz sample clock |
+| START, STOP | in | interval edges, rising; START accepted from 1.5 ns after CLK rises in this cut |
+| IREF | in | 20 uA reference current into the pin |
+| COARSE | in | 0 fine range (5 ps LSB), 1 coarse range (20 ps LSB) |
+| RST_N | in | low restarts calibration of both ranges |
+| CODE[5:0] | out | conversion result |
+| VALID | out | high for codes of calibrated, unmixed samples |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Operation
+
+After RST_N the controller closes stage 1 into a ring, binary-searches the 5-bit trim code of
+the selected range by counting ring cycles over 8 (fine) or 32 (coarse) clock cycles, then
+does the same for the other range. VALID rises once both codes are held. A change of COARSE
+switches range and code at a cycle boundary, and VALID stays low for the samples in flight and
+16 cycles after.
+
+| Condition | Code |
+|---|---|
+| STOP before START, or no edges | 0 |
+| START without STOP in the window, or an interval beyond full scale | 63 |
+
+## Status
+
+This first circuit meets its cell delay and LSB only at the typical corner of the fine range.
+The time amplifier does not reach its gain yet, so the whole converter does not meet the
+specification's ramp figures. The open items are listed in signoff/pending.
