@@ -1,5 +1,5 @@
 from tdc.bench import ROOT, BenchError, deck, measured, run, waveform
-from tdc.waveform import sample_bus
+from tdc.waveform import Waveform, sample_bus
 
 COSIM = ROOT / "build" / "cosim" / "tdc_cosim.so"
 WARMUP = 4        # cycles for reset, the range synchroniser and bias settling
@@ -112,12 +112,16 @@ def convert(corner, code, cycles):
     log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]), timeout=5400)
     names = ["v(clk)", "v(valid)"] + CODE_BITS + ["i(vdd)"]
     wave = waveform(corner, "converter", names)
+
+    # Sample only the edges that carry the converted cycles; before reset the logic's outputs
+    # are unknown and the bridges hold them at mid-rail.
+    first = (WARMUP + LATENCY) * corner.period
+    last = first + (len(cycles) - 0.5) * corner.period
+    inside = (wave.time >= first - 1e-9) & (wave.time <= last + 3e-9)
+    part = Waveform(wave.source, wave.time[inside], {name: values[inside] for name, values in wave.signals.items()})
     swing = (0.0, corner.vdd)
-    codes = sample_bus(wave, CODE_BITS, "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
-    valids = sample_bus(wave, ["v(valid)"], "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
-    first = WARMUP + LATENCY
-    picked = codes[first:first + len(cycles)]
-    flags = valids[first:first + len(cycles)]
+    picked = sample_bus(part, CODE_BITS, "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
+    flags = sample_bus(part, ["v(valid)"], "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
     if len(picked) != len(cycles):
-        raise BenchError(f"only {len(picked)} codes for {len(cycles)} cycles")
+        raise BenchError(f"{len(picked)} codes for {len(cycles)} cycles")
     return list(picked), list(flags), -measured(log, "supply")
