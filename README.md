@@ -24,9 +24,69 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This first circuit is not
 signed off: every row that is not met stands in `signoff/pending` with its figure or reason.
 The table below is written by `tools/results_table.py` from the reports of the last whole run
-(`make signoff`). Every figure comes from the schematic (no block is drawn yet) or says so.
+(`make signoff`, here the whole run of the work tree at commit 5243f4b, in which the ramp runs
+hit their 30-minute limit). Every figure comes from the schematic, since no block is drawn yet.
+A row with a failed run at one corner reads "not measured" there. The same run's logs give
+these figures at the typical corner: LSB after trim 5.00 ps (fine, code 23) and 20.4 ps
+(coarse, code 21); ring against line +6.5 % and -10.6 %; TA gain 3.22 (fine) and 0.00
+(coarse); line cell 61.2 ps at slow code 31 and 31.1 ps at fast code 0. At the slow corner the
+stage's operating point does not converge, so trim and ta fail there.
 
 <!-- results begin -->
+<!-- written by tools/results_table.py; do not edit by hand -->
+
+### tdc
+
+From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 |  | ps |  |  |  | not measured |
+| Coarse-range LSB after trim | at least 18.4, at most 21.6 |  | ps |  |  |  | not measured |
+| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
+| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.27739 |  | tt coarse=0, sigma/mean of 30 samples | 0.27739 | 0.27739 | missed on the schematic |
+| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
+| Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
+| Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
+| Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
+| Supply power at 100 MS/s, fine range | at most 2 |  | mW |  |  |  | not measured |
+| Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
+| Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
+| Calibrated code against the best code of a full sweep | at most 1 |  |  |  |  |  | not measured |
+| Search steps from reset to a held code | at least 5, at most 5 |  |  |  |  |  | not measured |
+| DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
+| INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
+| Single-shot noise, fine range, .noise estimate in the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Output bits unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 |  | % |  |  |  | not measured |
+| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 |  |  |  |  |  | not measured |
+| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 |  |  |  |  |  | not measured |
+| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 |  |  |  |  |  | not measured |
+| Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
+| Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 61.21 | ps | slow coarse=0 | 61.21 | 61.21 | missed on the schematic |
+| Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 31.074 | ps | fast coarse=0 | 31.074 | 31.074 | missed on the schematic |
+
+| Bench | CPU of its longest run (s) | CPU of all its runs (s) |
+|---|---|---|
+| ta | 144 | 1718 |
+| trim | 189 | 563 |
+
+### tdc_stage
+
+From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherwise).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Time-amplifier gain of the drawn stage, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
+
+| Bench | CPU of its longest run (s) | CPU of all its runs (s) |
+|---|---|---|
+| ta | 115 | 439 |
+
 <!-- results end -->
 
 ## Blocks
