@@ -32,6 +32,11 @@ these figures at the typical corner: LSB after trim 5.00 ps (fine, code 23) and 
 (coarse); line cell 61.2 ps at slow code 31 and 31.1 ps at fast code 0. At the slow corner the
 stage's operating point does not converge, so trim and ta fail there.
 
+The clean-clone CI run of commit 6a098b2 ran the whole converter at tt in the fine range
+(schematic, 35 CPU-minutes): codes 23, 39 and 55 only, so stage 1 decides at the right points
+but the residue chain returns a constant. Code gain 0.77 (function_typical missed), largest
+distance from the line 9.1 LSB, no falling step, 5 end cases wrong, supply power 1.56 mW.
+
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
 
