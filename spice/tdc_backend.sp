@@ -8,10 +8,10 @@
 XTIM VDD VSS PH VSS RST RSTB WIN RESUME tdc_timing
 
 * LINE ENABLE
-XIW ENX IN WIN VDD VSS sg13g2_and2_2
-XENX EN4 ENX VDD VSS sg13g2_buf_4
-XEN EN EN4 VDD VSS sg13g2_buf_16
-XENB ENB EN4 VDD VSS sg13g2_inv_16
+XIW ENX IN WIN VDD VSS sg13g2_and2_2                 ; one gate from IN to the drivers
+XENX EN4 ENX VDD VSS sg13g2_buf_4                    ; tapers up to the x16 drivers
+XEN EN EN4 VDD VSS sg13g2_buf_16                     ; 16 NMOS switch gates
+XENB ENB EN4 VDD VSS sg13g2_inv_16                   ; 16 PMOS switch gates
 
 * HEAD AND CLOSING-CELL REPLICA
 XH1 VDD VSS VDD H1 HT1 EN ENB VSS RSTB VBN VBP tdc_cell
@@ -35,7 +35,7 @@ XC10 VDD VSS C9 C10 TC10 EN ENB RST VDD VBN VBP tdc_cell
 
 * LATCHES AT TAPS 1 TO 9
 * Odd taps rise when the edge has passed and even taps fall, so even bits come from QN.
-XPHB PHB PH VDD VSS sg13g2_inv_2
+XPHB PHB PH VDD VSS sg13g2_inv_2                     ; clocks nine latches
 XL1 VDD VSS TC1 PHB B1 NB1 tdc_latch
 XL2 VDD VSS TC2 PHB NB2 B2 tdc_latch
 XL3 VDD VSS TC3 PHB B3 NB3 tdc_latch

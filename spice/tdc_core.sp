@@ -4,11 +4,11 @@
 
 * PHASES
 * Stages 1 and 3 and the front end work while CLK is high, stage 2 and the back end while it is low.
-XP1 PH1 CLK VDD VSS sg13g2_buf_4
-XP2 PH2 CLK VDD VSS sg13g2_inv_4
-XP3 PH3 CLK VDD VSS sg13g2_buf_4
-XP4 PH4 CLK VDD VSS sg13g2_inv_4
-XPF PHF CLK VDD VSS sg13g2_buf_2
+XP1 PH1 CLK VDD VSS sg13g2_buf_4                     ; stage 1 phase and its timing gates
+XP2 PH2 CLK VDD VSS sg13g2_inv_4                     ; stage 2 phase
+XP3 PH3 CLK VDD VSS sg13g2_buf_4                     ; stage 3 phase
+XP4 PH4 CLK VDD VSS sg13g2_inv_4                     ; back-end phase
+XPF PHF CLK VDD VSS sg13g2_buf_2                     ; front end, two gate loads
 
 * BIAS
 XBIAS VDD VSS IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP VBT tdc_bias

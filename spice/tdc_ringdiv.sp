@@ -1,4 +1,3 @@
-* Ring divider for trim calibration
 .subckt tdc_ringdiv VDD VSS RO GATE Q0 Q1
 * glitch-free gate, GATE is latched while RO is low
 Xgate gclk RO GATE VDD VSS sg13g2_lgcp_1

@@ -12,13 +12,13 @@ XTIM VDD VSS PH RING RST RSTB WIN RESUME tdc_timing
 * LINE ENABLES
 * The line runs on IN inside the window and on RESUME after it (RESUME stays high in ring mode).
 * The closing cell takes the head in line mode and tap 8 in ring mode.
-XRUN RUN IN WIN RESUME VDD VSS sg13g2_a21o_2
-XRUNB RUN4 RUN VDD VSS sg13g2_buf_4
+XRUN RUN IN WIN RESUME VDD VSS sg13g2_a21o_2         ; one gate from IN to the drivers keeps the window edge sharp
+XRUNB RUN4 RUN VDD VSS sg13g2_buf_4                  ; tapers up to the x16 drivers
 XEN EN RUN4 VDD VSS sg13g2_buf_16           ; 15 NMOS switch gates, about 0.2 pF
 XENB ENB RUN4 VDD VSS sg13g2_inv_16         ; 15 PMOS switch gates, twice the NMOS width
 XENA ENA RING RUN VDD VSS sg13g2_nor2b_1    ; line front of the closing cell, off in ring mode
-XENAB ENAB ENA VDD VSS sg13g2_inv_1
-XENRB ENRB RING VDD VSS sg13g2_inv_1
+XENAB ENAB ENA VDD VSS sg13g2_inv_1                  ; one closing-cell switch only
+XENRB ENRB RING VDD VSS sg13g2_inv_1                 ; static in operation
 
 * HEAD
 * The head and the closing cell absorb the fixed offsets ahead of cell 1. The line's input is
@@ -41,7 +41,7 @@ XC7 VDD VSS C6 C7 TC7 EN ENB VSS RSTB VBN VBP tdc_cell
 XC8 VDD VSS C7 C8 TC8 EN ENB RST VDD VBN VBP tdc_cell
 
 * DECISION LATCHES AT TAPS 3 AND 5
-XPHB PHB PH VDD VSS sg13g2_inv_2
+XPHB PHB PH VDD VSS sg13g2_inv_2                     ; clocks two latches
 XL3 VDD VSS TC3 PHB T3 T3N tdc_latch
 XL5 VDD VSS TC5 PHB T5 T5N tdc_latch
 
@@ -53,5 +53,5 @@ XSEL VDD VSS T3 T3N T5 T5N TC4 TC6 TC8 FIRED tdc_select
 XTA VDD VSS VBT RST RESEN FIRED OUT tdc_ta
 
 * RING OUTPUT
-XRO RO TC8 VDD VSS sg13g2_buf_2
+XRO RO TC8 VDD VSS sg13g2_buf_2                      ; drives the divider off the ring node
 .ends tdc_stage

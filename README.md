@@ -24,17 +24,17 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This first circuit is not
 signed off: every row that is not met stands in `signoff/pending` with its figure or reason.
 The table below is written by `tools/results_table.py` from the reports of the last whole run
-(`make signoff`, here the whole run of the work tree at commit 5243f4b, in which the ramp runs
-hit their 30-minute limit). Every figure comes from the schematic, since no block is drawn yet.
-A row with a failed run at one corner reads "not measured" there. The same run's logs give
-these figures at the typical corner: LSB after trim 5.00 ps (fine, code 23) and 20.4 ps
+(`make signoff`, here the clean-clone CI run of commit 6a098b2). Every figure comes from the
+schematic, since no block is drawn yet.
+A row with a failed run at one corner reads "not measured" there. The logs of that run and of the
+earlier whole run of commit 5243f4b give these figures at the typical corner: LSB after trim 5.00 ps (fine, code 23) and 20.4 ps
 (coarse, code 21); ring against line +6.5 % and -10.6 %; TA gain 3.22 (fine) and 0.00
 (coarse); line cell 61.2 ps at slow code 31 and 31.1 ps at fast code 0. At the slow corner the
 stage's operating point does not converge, so trim and ta fail there.
 
 The clean-clone CI run of commit 6a098b2 ran the whole converter at tt in the fine range
 (schematic, 35 CPU-minutes): codes 23, 39 and 55 only, so stage 1 decides at the right points
-but the residue chain returns a constant. Code gain 0.77 (function_typical missed), largest
+but the residue chain returns a constant. Code gain 0.77 (0.48 in the coarse range, function_typical missed), largest
 distance from the line 9.1 LSB, no falling step, 5 end cases wrong, supply power 1.56 mW.
 
 <!-- results begin -->
@@ -50,11 +50,11 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Coarse-range LSB after trim | at least 18.4, at most 21.6 |  | ps |  |  |  | not measured |
 | Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
 | Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.27739 |  | tt coarse=0, sigma/mean of 30 samples | 0.27739 | 0.27739 | missed on the schematic |
-| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
+| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.48254 |  | tt coarse=1 | 0.48254 | 0.76516 | missed on the schematic |
 | Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
 | Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
 | Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
-| Supply power at 100 MS/s, fine range | at most 2 |  | mW |  |  |  | not measured |
+| Supply power at 100 MS/s, fine range | at most 2 | 1.5581 | mW | tt coarse=0 | 1.5581 | 1.5581 | met on the schematic |
 | Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
 | Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
 | Calibrated code against the best code of a full sweep | at most 1 |  |  |  |  |  | not measured |
@@ -77,8 +77,9 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 144 | 1718 |
-| trim | 189 | 563 |
+| ramp | 2380 | 4482 |
+| ta | 117 | 1431 |
+| trim | 157 | 462 |
 
 ### tdc_stage
 
@@ -90,7 +91,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 115 | 439 |
+| ta | 154 | 603 |
 
 <!-- results end -->
 

@@ -76,3 +76,9 @@ gmin and source stepping, with or without the amplifier. The trim and ta benches
 fail at the slow corner, and their rows are open there. The line bench, whose cells are
 enabled at the start, converges. A defined start of the line (enabled, input low) before the
 reset is the likely cure and is not built yet.
+
+## Whole-converter runs past their time limit
+
+The first whole sign-off stopped both ramp runs at signoff's default 30 minutes, because a
+whole-converter transient at a 20 ps step takes about 35 CPU-minutes. The ramp bench now runs
+at a 50 ps step with a 60-minute limit, and CI runs it at the typical corner only.
