@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal clean
+.PHONY: all run test signoff check ramp-corners cal accuracy clean
 
 all: cosim
 
@@ -36,6 +36,11 @@ cal: cosim
 	for corner in slow fast; do for coarse in 0 1; do \
 	  signoff sim records/cal.toml cal --corner $$corner --at coarse=$$coarse --samples 0; \
 	done; done
+
+# Interval error of the simulation options against a tight reference, written to doc/accuracy.md
+accuracy: cosim
+	signoff sim records/accuracy.toml accuracy --corner $(CORNER) --at coarse=$(COARSE) --samples 0
+	$(PYTHON) tools/accuracy_table.py
 
 clean:
 	rm -rf build

@@ -59,10 +59,14 @@ def edges(corner, cycles):
     return " ".join(start), " ".join(stop)
 
 
-def body(corner, code, cycles):
+def length(corner, cycles):
+    return (WARMUP + len(cycles) + LATENCY + 1) * corner.period
+
+
+def circuit(corner, code, cycles):
+    """The converter with its logic, sources and pins, without an analysis."""
     vdd = corner.vdd
     start, stop = edges(corner, cycles)
-    length = (WARMUP + len(cycles) + LATENCY + 1) * corner.period
     trim = [(code >> bit) & 1 for bit in range(5)]
     return f"""
 vdd vdd 0 {vdd}
@@ -95,11 +99,16 @@ xcore vdd 0 clk startb stopb iref range trim0 trim1 trim2 trim3 trim4 ring gate
 
 * LOGIC
 {logic(corner, CONVERTER_INPUTS)}
+"""
+
+
+def body(corner, code, cycles):
+    return circuit(corner, code, cycles) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
-tran 50p {length:.5e} uic
+tran 50p {length(corner, cycles):.5e} uic
 wrdata converter.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
 print supply
