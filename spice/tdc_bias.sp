@@ -1,12 +1,13 @@
 .subckt tdc_bias VDD VSS IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP VBT
-.param wfn=0.5u wcn=12u wfp=1u wcp=70u ngn=3 ngp=18
+.param wfn=0.42u wcn=16u wfp=0.84u wcp=32u ngn=8 ngp=16
 
-* REFERENCE, 0.4 UA UNITS
-XMR IREF IREF VSS VSS sg13_lv_nmos w=1u l=2u m=50  ; 20 uA in 50 units, long for DAC matching
-XMB SUM IREF VSS VSS sg13_lv_nmos w=1u l=2u m=50   ; base current, 1x IREF
+* REFERENCE, 1 UA UNITS
+XMR IREF IREF VSS VSS sg13_lv_nmos w=1u l=2u m=20  ; 20 uA in 20 units, long for DAC matching
+XMB SUM IREF VSS VSS sg13_lv_nmos w=1u l=2u m=13   ; base current, 13 units
 
-* TRIM DAC, 2 % OF THE BASE A STEP
-XMD0 D0 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=1    ; one unit, 2 % of the base
+* TRIM DAC, ONE UNIT A CODE
+* The sum is I0 (1 + code/13), a span of 3.38 from code 0 to 31.
+XMD0 D0 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=1    ; one unit, 7.7 % of the base
 XMD1 D1 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=2    ; binary weights of the unit
 XMD2 D2 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=4
 XMD3 D3 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=8
@@ -18,21 +19,23 @@ XMS3 SUM TRIM3 D3 VSS sg13_lv_nmos w=2u l=0.13u
 XMS4 SUM TRIM4 D4 VSS sg13_lv_nmos w=4u l=0.13u
 
 * SUM MIRROR
-XPS SUM SUM VDD VDD sg13_lv_pmos w=4u l=1u         ; fixed diode for the trimmed sum
-XPN VBN SUM VDD VDD sg13_lv_pmos w=4u l=1u         ; copy into the NMOS range diode
-XPX NX SUM VDD VDD sg13_lv_pmos w=4u l=1u          ; copy into the fixed NMOS diode
-XPT VBT SUM VDD VDD sg13_lv_pmos w=4u l=1u         ; copy into the amplifier's range diode
-XNX NX NX VSS VSS sg13_lv_nmos w=2u l=1u           ; fixed diode, long for an accurate copy
-XNY VBP NX VSS VSS sg13_lv_nmos w=2u l=1u          ; pulls the sum from the PMOS range diode
+* The sum reaches 44 uA, so the PMOS devices are wide enough to keep their drop near 0.75 V at 1.08 V.
+XPS SUM SUM VDD VDD sg13_lv_pmos w=16u l=1u ng=4   ; fixed diode for the trimmed sum
+XPN VBN SUM VDD VDD sg13_lv_pmos w=16u l=1u ng=4   ; copy into the NMOS range diode
+XPX NX SUM VDD VDD sg13_lv_pmos w=16u l=1u ng=4    ; copy into the fixed NMOS diode
+XPT VBT SUM VDD VDD sg13_lv_pmos w=16u l=1u ng=4   ; copy into the amplifier's range diode
+XNX NX NX VSS VSS sg13_lv_nmos w=4u l=1u ng=2      ; fixed diode, long for an accurate copy
+XNY VBP NX VSS VSS sg13_lv_nmos w=4u l=1u ng=2     ; pulls the sum from the PMOS range diode
 
 * RANGE DIODES
 * RANGE adds width to both diodes at a fixed diode current, so VBN and VBP drop and the cells starve.
-XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u  ; fine diode, sized for 40 ps at mid code
+* Widths from the line bench at tt: 40 ps near 60 uA and 160 ps near 1.5 uA a micron of starve-to-diode ratio.
+XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u  ; fine diode, 40 ps near code 12 at tt
 XNC VBN VBN NC VSS sg13_lv_nmos w={wcn} l=0.13u ng={ngn}    ; added in the coarse range
 XNCS NC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u     ; source switch at full gate drive
 XPF VBP VBP VDD VDD sg13_lv_pmos w={wfp} l=0.13u  ; fine diode, twice the NMOS
-XPC VBP VBP PC VDD sg13_lv_pmos w={wcp} l=0.13u ng={ngp}  ; added in the coarse range, balances rise and fall
-XPCS PC RANGEB VDD VDD sg13_lv_pmos w=8u l=0.13u    ; source switch at full gate drive
+XPC VBP VBP PC VDD sg13_lv_pmos w={wcp} l=0.13u ng={ngp}  ; added in the coarse range, twice the NMOS
+XPCS PC RANGEB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ; source switch at full gate drive
 XINV RANGEB RANGE VDD VSS sg13g2_inv_1              ; static select, smallest inverter
 
 * AMPLIFIER RANGE DIODE

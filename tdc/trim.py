@@ -2,11 +2,10 @@ from tdc.bench import BenchError, deck, measured, run
 
 RING_STAGES = 9
 
-# Ring cell delay over line cell delay at the typical corner (trim bench, schematic). A line
-# cell after a long rest is slower than one that switched a period ago, and the coarse ring
-# switches continuously, so the search aims the ring at this ratio. The controller's count
-# targets are derived from the same figures.
-RING_RATIO = {0: 1.065, 1: 0.91}
+# The controller's rule: 111 ring cycles is nominal, and a bit is kept while the count is at
+# most half a low-code step above it.
+COUNT_WINDOW = {0: 80e-9, 1: 320e-9}
+COUNT_LIMIT = 114
 
 
 def bias_lines(corner):
@@ -31,11 +30,12 @@ def bits(code):
 def search_deck(corner):
     """Successive approximation on stage 1's ring, one short transient a trial.
 
-    A bit is kept while the ring period is at or above 18 nominal cell delays, which is the
-    controller's rule of keeping it while the count is at or below its target."""
-    period = 2 * RING_STAGES * corner.td_nominal * RING_RATIO[corner.coarse]
+    Each trial counts whole ring periods in the controller's window, from two periods timed
+    after the ring has settled."""
+    period = 2 * RING_STAGES * corner.td_nominal
+    window = COUNT_WINDOW[corner.coarse]
     settle = 1e-9 + period
-    stop = settle + 3.2 * period
+    stop = settle + 5 * period
     steps = []
     for bit in range(4, -1, -1):
         steps.append(f"""
@@ -43,9 +43,9 @@ alterparam b{bit} = 1
 reset
 tran 5p {stop:.4e}
 meas tran p{bit} trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
-let half = p{bit}/4
-echo "trial_{bit}_period = $&half"
-if half < {period / 2:.6e}
+let count = floor({window:.4e}/(p{bit}/2))
+echo "trial_{bit}_count = $&count"
+if count > {COUNT_LIMIT}
   alterparam b{bit} = 0
 else
   let code = code + {1 << bit}
