@@ -1,7 +1,7 @@
 Line of ten gated cells at trim codes 0, 16 and 31, and its memory of the enable
 
 .include spice/tdc_cell.sp
-.param b0=0 b1=0 b2=0 b3=0 b4=1 launch=6n
+.param b0=0 b1=0 b2=0 b3=0 b4=1 launch=6.3n
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
 rsrc vdd iref 10meg
@@ -20,7 +20,9 @@ vrstb rstb 0 pwl(0 0 0.6n 0 0.65n {vdd})
 vrun run 0 pwl(0 0 1n 0 1.05n {vdd})
 xrun run4 run vdd 0 sg13g2_buf_4
 xen en run4 vdd 0 sg13g2_buf_16
+xen2 en run4 vdd 0 sg13g2_buf_16
 xenb enb run4 vdd 0 sg13g2_inv_16
+xenb2 enb run4 vdd 0 sg13g2_inv_16
 
 * LINE
 vin inp 0 pwl(0 0 {launch} 0 {launch+50p} {vdd})
@@ -40,9 +42,9 @@ x11 vdd 0 a10 a11 t11 en enb 0 rstb vbn vbp tdc_cell
 
 .control
 set num_threads=1
-save a2 a10
+save a2 a10 en
 
-* DELAY AT THREE CODES, LAUNCHED 5 NS AFTER THE ENABLE
+* DELAY AT THREE CODES, LAUNCHED ABOUT 5 NS AFTER THE ENABLE
 foreach code 0 31 16
   let c = $code
   let b = c
@@ -61,7 +63,8 @@ foreach code 0 31 16
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
   reset
-  tran 5p 8.6n 5n
+  tran 4p 10.3n
+  meas tran enabled when v(en)=0.5*{vdd} rise=1
   meas tran t2 when v(a2)=0.5*{vdd} cross=1 td=6n
   meas tran t10 when v(a10)=0.5*{vdd} cross=1 td=6n
   let td = (t10 - t2)/8*1e12
@@ -70,17 +73,20 @@ end
 
 * MEMORY AT CODE 16
 * Earlier launches against the latest one, whose line has rested longest on its switches.
-* Values are kept in variables, because each transient opens a plot of its own.
+* Waits count from the enable net's own crossing, not from its source, because the x16
+* drivers take a few hundred picoseconds. Values are kept in variables, because each
+* transient opens a plot of its own.
 set reference = "$&td"
+set enabled = "$&enabled"
 set memory = 0
 foreach wait 300 600 1200 2500
-  let start = 1e-9 + $wait*1e-12
+  let start = $enabled + $wait*1e-12
   set launch = "$&start"
-  let stop = start + 2.6e-9
+  let stop = start + 4e-9
   set stop = "$&stop"
   alterparam launch = $launch
   reset
-  tran 5p $stop
+  tran 4p $stop
   meas tran t2 when v(a2)=0.5*{vdd} cross=1 td=$launch
   meas tran t10 when v(a10)=0.5*{vdd} cross=1 td=$launch
   let td = (t10 - t2)/8*1e12

@@ -41,14 +41,15 @@ def search_deck(corner):
         steps.append(f"""
 alterparam b{bit} = 1
 reset
-tran 5p {stop:.4e}
+tran {corner.td_nominal / 8:.3e} {stop:.4e}
 meas tran p{bit} trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
 let count = floor({window:.4e}/(p{bit}/2))
 echo "trial_{bit}_count = $&count"
 if count > {COUNT_LIMIT}
   alterparam b{bit} = 0
 else
-  let code = code + {1 << bit}
+  let kept = $code + {1 << bit}
+  set code = "$&kept"
 end""")
     return f"""
 .param b0=0 b1=0 b2=0 b3=0 b4=0
@@ -61,9 +62,10 @@ xload ro2 ro vdd 0 sg13g2_buf_1
 
 .control
 save ro
-let code = 0
+* The code is a variable, because each trial's transient opens a plot of its own.
+set code = 0
 {''.join(steps)}
-echo "trim_code = $&code"
+echo "trim_code = $code"
 .endc
 """
 
@@ -95,13 +97,13 @@ xload ro2 ro vdd 0 sg13g2_buf_1
 
 .control
 save ro xdut.c2 xdut.c8
-tran 5p {ring_stop:.4e}
+tran {corner.td_nominal / 8:.3e} {ring_stop:.4e}
 meas tran ringp trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
 let half = ringp/4
 echo "ring_half_period = $&half"
 alterparam ring = 0
 reset
-tran 5p {line_stop:.4e}
+tran {corner.td_nominal / 8:.3e} {line_stop:.4e}
 meas tran c2 when v(xdut.c2)={corner.vdd / 2} cross=1 td=1.5n
 meas tran c8 when v(xdut.c8)={corner.vdd / 2} cross=1 td=1.5n
 let cell = (c8 - c2)/6

@@ -82,3 +82,84 @@ reset is the likely cure and is not built yet.
 The first whole sign-off stopped both ramp runs at signoff's default 30 minutes, because a
 whole-converter transient at a 20 ps step takes about 35 CPU-minutes. The ramp bench now runs
 at a 50 ps step with a 60-minute limit, and CI runs it at the typical corner only.
+
+## Gated cell rework: speed, trim and memory
+
+These notes cover the rework of tdc_cell, tdc_close and tdc_bias. Figures are from the schematic.
+Scratch figures come from plain decks of ten loaded cells driven like the line bench, with the
+starve gates on ideal diodes (NMOS 1u/0.13u, PMOS 2u/0.13u) carrying a swept current. Sizes are
+NMOS inverter / switch / starve, each PMOS twice its NMOS.
+
+### Attempts on the fine cell
+
+| Attempt | Sizes (um) | Fully on, slow (ps) | What it showed |
+|---|---|---|---|
+| 1 | 2 / 8 / 16, no dummies (first circuit) | 55.8 | line bench at slow: 64.1 / 62.3 / 61.2 ps at codes 0 / 16 / 31. Coarse memory 9.3 % (tt, code 16) |
+| 2 | 4 / 24 / 24, switch dummies | 45.8 | at tt the delay hardly follows the current: 72 ps at 1 uA/um, 65 at 2, 50 at 8, 37 at 32. At 0.25 uA/um it is still 82 ps, so 160 ps is out of reach |
+| 3 | 4 / 36 / 36, switch dummies | 42.7 | faster still, with more inner capacitance than attempt 2 |
+| 4 | 4 / 12 / 8, switch dummies | not run (37.7 at tt) | follows the current (415 ps at 2 uA/um, 140 ps at 8), but too slow for 40 ps at tt |
+| 5, kept | 4 / 16 / 16, switch dummies | see the report | 191, 132, 97, 57, 46, 39, 36 ps at 1, 2, 4, 16, 32, 64, 128 uA/um at tt |
+
+The inner nodes of a three-high stack (starve drain, switch channel and junctions, inverter
+source) are several times the output load once the switch and starve are wide enough for speed.
+When the inverter device turns on, the output shares its charge with them at once, so its delay
+is set by the inverter device and the inner capacitance, not by the starve current. Attempt 2
+is the fastest cell that still gives a delay, but its trim moves the fine delay only as the
+current to the power -0.2, and it cannot reach the coarse delay at all. Attempt 5 is the widest
+stack whose coarse delay follows the current; its fine delay is share-assisted at high codes.
+36 ps at code 31 at the slow corner stays out of reach, and so does 40 ps at the fast corner at
+code 0 with one DAC span for both corners (tt needs about four times the current of fast).
+
+A variant with the starve device next to the output and the inverter device at the rail was
+also tried (4 / 8 / 4). Its starve device sees the drop of the switch and inverter in its
+source, so the current fell far below the mirror's (357 ps at 128 uA/um at tt). Dropped.
+
+### Switch charge injection was the line's memory
+
+Turning the switches on draws their channel charge from the inner nodes and, through the
+conducting inverter device, from the resting output. The first cell's resting outputs dropped
+by 0.2 V at enable in the coarse range and recovered through the starve current over 2 to 3 ns,
+which is the memory of finding T9 (9.3 % between launches 0.3 and 5 ns after the enable, tt,
+coarse, code 16). Each switch now has two half-width dummies, one on each of its nodes, driven
+by the opposite enable. The same cell then gave 1.5 %, and its settled coarse delay fell from 170
+to 108 ps, which showed that the first circuit's coarse delay had rested on the injected charge.
+
+### Memory left by the enable itself
+
+With dummies on the enable nets, the coarse memory was still 6.5 % (line bench, tt, code 16,
+launch 0.3 ns after the enable's source edge). Two causes were found. ENB leads EN by one driver
+stage, so the NMOS dummies let go of their charge before the NMOS switch took it; the inner node
+dipped below ground, the starve device refilled it from the rail, and what was left after EN
+settled recovered at the starve current. And the node between inverter and switch floated at
+its level from before the reset. The cell now drives its dummies through a local inverter of
+the other enable, so each switch always moves first, and the reset clamps that node on the side
+that fires next (RP and RN, inverted in the cell, select the side). A matched or doubled enable
+driver alone changed little (5.7 % and 4.3 %).
+
+The enable drivers set how soon a line may fire. The x16 drivers with the dummies on EN and ENB
+took about 0.45 ns to switch 15 cells, and stage 1's line, whose cells 2 to 8 fire 7 to 13 cells
+after the enable, read 52 ps at code 31 at tt while the line bench read 36 ps (trim bench, fine,
+ring against line -25 %). The dummies now load only their local inverters, the stage drives EN
+and ENB with two x16 drivers each, and the closing cell's line front has a buffer of its own.
+The line bench counts its launch delays from the EN net's crossing rather than from its source.
+
+### The coarse ring runs ahead of the line
+
+A share-assisted cell does not finish its swing within 9 Td at coarse currents: after the fast
+share the output creeps to the rail on the starve current. The ring fires each cell again
+before that, from a partial swing, so it runs faster than a line that starts from the rails.
+Trim bench at tt, coarse, code 0: the ring gave 130 ps a stage (count 141 against 114) while the
+line bench gave 204 ps. Scratch rings of nine cells on ideal diodes against lines of the same
+cells, tt:
+
+| Cell (um) | Current (uA/um) | Line (ps) | Ring (ps) | Ring against line |
+|---|---|---|---|---|
+| 4 / 16 / 16 | 32 | 46.1 | 46.7 | +1 % |
+| 4 / 16 / 16 | 2 | 131.7 | 72.8 | -45 % |
+| 4 / 16 / 12 | 4 | 117.1 | 77.5 | -34 % |
+| 4 / 12 / 8 | 8 | 139.9 | 135.6 | -3 % |
+
+Only a stack whose inner nodes stay near the output load (4 / 12 / 8 or smaller) keeps the
+coarse ring on the line, and that stack is 37.7 ps fully on at tt, too slow for the fine range.
+No symmetric three-high cell of one size was found that serves both ranges. The kept cell
+serves the fine range; the coarse ring-against-line row stays open with this figure.
