@@ -163,3 +163,16 @@ Only a stack whose inner nodes stay near the output load (4 / 12 / 8 or smaller)
 coarse ring on the line, and that stack is 37.7 ps fully on at tt, too slow for the fine range.
 No symmetric three-high cell of one size was found that serves both ranges. The kept cell
 serves the fine range; the coarse ring-against-line row stays open with this figure.
+
+### The reset pulse against the wider cell
+
+In stage 1 the rest levels were not reached within the 0.3 ns reset. A cell whose inverter
+device conducts during the reset (the first head cell, whose input is tied high, and any cell
+whose input is still on its way) must charge the node behind that device as well as its output,
+and the wider stack with its dummies made that node several times the output. With 0.5 um reset
+devices the first head cell reached 0.3 V instead of 1.2 V and the line never crossed mid-rail
+after the enable (trim bench timing deck, tt, both ranges). The first inner-node clamps (0.3 um)
+made it worse by fighting the reset through the conducting inverter. The resets are now 2 um
+(NMOS) and 4 um (PMOS) and the clamps 0.15/0.3 um, and the line fires, but the resting outputs
+still sit 0.1 to 0.35 V off the rails at the end of the pulse (tt, fine, code 31). A longer reset
+pulse belongs to the window timing, which this rework did not change.
