@@ -63,7 +63,7 @@ foreach code 0 31 16
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
   reset
-  tran 4p 10.4n
+  tran 4p 10.37n
   meas tran enabled when v(en)=0.5*{vdd} rise=1
   meas tran t2 when v(a2)=0.5*{vdd} cross=1 td=6n
   meas tran t10 when v(a10)=0.5*{vdd} cross=1 td=6n
@@ -82,7 +82,7 @@ set memory = 0
 foreach wait 300 600 1200 2500
   let start = $enabled + $wait*1e-12
   set launch = "$&start"
-  let stop = start + 4e-9
+  let stop = start + 3.97e-9
   set stop = "$&stop"
   alterparam launch = $launch
   reset
