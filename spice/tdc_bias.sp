@@ -1,5 +1,5 @@
 .subckt tdc_bias VDD VSS IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP VBT
-.param wfn=0.42u wcn=16u wfp=0.84u wcp=32u ngn=8 ngp=16
+.param wfn=0.42u wcn=10u wfp=0.84u wcp=20u ngn=5 ngp=10
 
 * REFERENCE, 1 UA UNITS
 XMR IREF IREF VSS VSS sg13_lv_nmos w=1u l=2u m=20  ; 20 uA in 20 units, long for DAC matching
@@ -29,8 +29,9 @@ XNY VBP NX VSS VSS sg13_lv_nmos w=4u l=1u ng=2     ; pulls the sum from the PMOS
 
 * RANGE DIODES
 * RANGE adds width to both diodes at a fixed diode current, so VBN and VBP drop and the cells starve.
-* Widths from the line bench at tt: 40 ps near 60 uA and 160 ps near 1.5 uA a micron of starve-to-diode ratio.
-XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u  ; fine diode, 40 ps near code 12 at tt
+* Fine width from the line bench at tt (40 ps near 60 uA a micron of diode). The coarse width puts
+* 160 ps inside the span at the slow corner, which at 16 um stayed at 218 ps at code 31.
+XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u  ; fine diode, 40 ps near code 28 at tt
 XNC VBN VBN NC VSS sg13_lv_nmos w={wcn} l=0.13u ng={ngn}    ; added in the coarse range
 XNCS NC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u     ; source switch at full gate drive
 XPF VBP VBP VDD VDD sg13_lv_pmos w={wfp} l=0.13u  ; fine diode, twice the NMOS

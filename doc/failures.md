@@ -98,7 +98,7 @@ NMOS inverter / switch / starve, each PMOS twice its NMOS.
 | 2 | 4 / 24 / 24, switch dummies | 45.8 | at tt the delay hardly follows the current: 72 ps at 1 uA/um, 65 at 2, 50 at 8, 37 at 32. At 0.25 uA/um it is still 82 ps, so 160 ps is out of reach |
 | 3 | 4 / 36 / 36, switch dummies | 42.7 | faster still, with more inner capacitance than attempt 2 |
 | 4 | 4 / 12 / 8, switch dummies | not run (37.7 at tt) | follows the current (415 ps at 2 uA/um, 140 ps at 8), but too slow for 40 ps at tt |
-| 5, kept | 4 / 16 / 16, switch dummies | see the report | 191, 132, 97, 57, 46, 39, 36 ps at 1, 2, 4, 16, 32, 64, 128 uA/um at tt |
+| 5, kept | 4 / 16 / 16, switch dummies | 54.9 (with the 2/4 um resets) | 191, 132, 97, 57, 46, 39, 36 ps at 1, 2, 4, 16, 32, 64, 128 uA/um at tt. Line bench: 59.8 ps at code 31 at slow, 36.2 ps at code 0 at fast |
 
 The inner nodes of a three-high stack (starve drain, switch channel and junctions, inverter
 source) are several times the output load once the switch and starve are wide enough for speed.
@@ -176,3 +176,16 @@ made it worse by fighting the reset through the conducting inverter. The resets 
 (NMOS) and 4 um (PMOS) and the clamps 0.15/0.3 um, and the line fires, but the resting outputs
 still sit 0.1 to 0.35 V off the rails at the end of the pulse (tt, fine, code 31). A longer reset
 pulse belongs to the window timing, which this rework did not change.
+
+### Trim span and range ratio
+
+The DAC is now I0 (1 + code/13), a span of 3.38, from a 13-unit base and binary bits of one
+unit. The fine diode was set at tt and the coarse diode from the line bench at slow. The fine
+range still cannot be covered by one span: 40 ps needs about code 28 at tt, lies below code 0 at
+fast (36.2 ps at code 0) and beyond code 31 at slow (59.8 ps). Tt needs about four times the
+current of fast, because the share-assisted cell follows the current only weakly near 40 ps.
+
+In the coarse range a 16 um coarse diode left the slow corner at 218 ps at code 31; at 10 um
+(line bench, code 0 / 16 / 31) tt gives 198 / 129 / 105 ps, so 160 ps near code 7, and slow
+338 / 219 / 174 ps, still beyond code 31. Slow to fast spans about 3.3 in current, so a span of
+3.38 leaves no spare codes, and the coarse range misses the two-code margin as well.
