@@ -2,11 +2,10 @@ from tdc.bench import BenchError, deck, measured, run
 
 RING_STAGES = 9
 
-# Ring cell delay over line cell delay at the typical corner (trim bench, schematic). A line
-# cell after a long rest is slower than one that switched a period ago, and the coarse ring
-# switches continuously, so the search aims the ring at this ratio. The controller's count
-# targets are derived from the same figures.
-RING_RATIO = {0: 1.065, 1: 0.91}
+# The controller's rule: 111 ring cycles is nominal, and a bit is kept while the count is at
+# most half a low-code step above it.
+COUNT_WINDOW = {0: 80e-9, 1: 320e-9}
+COUNT_LIMIT = 114
 
 
 def bias_lines(corner):
@@ -31,24 +30,26 @@ def bits(code):
 def search_deck(corner):
     """Successive approximation on stage 1's ring, one short transient a trial.
 
-    A bit is kept while the ring period is at or above 18 nominal cell delays, which is the
-    controller's rule of keeping it while the count is at or below its target."""
-    period = 2 * RING_STAGES * corner.td_nominal * RING_RATIO[corner.coarse]
+    Each trial counts whole ring periods in the controller's window, from two periods timed
+    after the ring has settled."""
+    period = 2 * RING_STAGES * corner.td_nominal
+    window = COUNT_WINDOW[corner.coarse]
     settle = 1e-9 + period
-    stop = settle + 3.2 * period
+    stop = settle + 5 * period
     steps = []
     for bit in range(4, -1, -1):
         steps.append(f"""
 alterparam b{bit} = 1
 reset
-tran 5p {stop:.4e}
+tran {corner.td_nominal / 8:.3e} {stop:.4e}
 meas tran p{bit} trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
-let half = p{bit}/4
-echo "trial_{bit}_period = $&half"
-if half < {period / 2:.6e}
+let count = floor({window:.4e}/(p{bit}/2))
+echo "trial_{bit}_count = $&count"
+if count > {COUNT_LIMIT}
   alterparam b{bit} = 0
 else
-  let code = code + {1 << bit}
+  let kept = $code + {1 << bit}
+  set code = "$&kept"
 end""")
     return f"""
 .param b0=0 b1=0 b2=0 b3=0 b4=0
@@ -61,9 +62,10 @@ xload ro2 ro vdd 0 sg13g2_buf_1
 
 .control
 save ro
-let code = 0
+* The code is a variable, because each trial's transient opens a plot of its own.
+set code = 0
 {''.join(steps)}
-echo "trim_code = $&code"
+echo "trim_code = $code"
 .endc
 """
 
@@ -95,13 +97,13 @@ xload ro2 ro vdd 0 sg13g2_buf_1
 
 .control
 save ro xdut.c2 xdut.c8
-tran 5p {ring_stop:.4e}
+tran {corner.td_nominal / 8:.3e} {ring_stop:.4e}
 meas tran ringp trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
 let half = ringp/4
 echo "ring_half_period = $&half"
 alterparam ring = 0
 reset
-tran 5p {line_stop:.4e}
+tran {corner.td_nominal / 8:.3e} {line_stop:.4e}
 meas tran c2 when v(xdut.c2)={corner.vdd / 2} cross=1 td=1.5n
 meas tran c8 when v(xdut.c8)={corner.vdd / 2} cross=1 td=1.5n
 let cell = (c8 - c2)/6
