@@ -1,10 +1,10 @@
 // Range control and successive-approximation trim of the stage 1 ring.
 module tdc_cal #(
-  parameter int WAIT_CYCLES   = 8,
-  parameter int WINDOW_FINE   = 8,
-  parameter int WINDOW_COARSE = 32,
-  parameter int TARGET_FINE   = 111,
-  parameter int TARGET_COARSE = 111
+  parameter int WAIT_CYCLES      = 8,
+  parameter int WINDOW_FINE      = 8,
+  parameter int WINDOW_COARSE    = 32,
+  parameter int THRESHOLD_FINE   = 114,   // nominal 111 plus half a low-code step
+  parameter int THRESHOLD_COARSE = 114
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -111,7 +111,7 @@ module tdc_cal #(
 
       DRAIN: begin
         if (timer == 0) begin
-          if (count > COUNT_BITS'(range_coarse ? TARGET_COARSE : TARGET_FINE))
+          if (count > COUNT_BITS'(range_coarse ? THRESHOLD_COARSE : THRESHOLD_FINE))
             kept = trim & ~(5'b00001 << bit_index);
 
           if (bit_index != 0) begin

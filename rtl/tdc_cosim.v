@@ -1,14 +1,13 @@
 // d_cosim wrapper of tdc_digital with one input and one output vector.
 module tdc_cosim #(
-  parameter WAIT_CYCLES   = 8,
-  parameter WINDOW_FINE   = 8,
-  parameter WINDOW_COARSE = 32,
-  // Ring counts in 80 ns and 320 ns at the trim target. The ring cell runs 6.5 % slower than
-  // a line cell in the fine range and 9 % faster in the coarse range at the typical corner,
-  // so the targets aim the ring there rather than at 18 nominal cell delays.
-  parameter TARGET_FINE   = 104,
-  parameter TARGET_COARSE = 122,
-  parameter HOLD_CYCLES   = 16
+  parameter WAIT_CYCLES      = 8,
+  parameter WINDOW_FINE      = 8,
+  parameter WINDOW_COARSE    = 32,
+  // A bit is kept while the ring counts at most this many cycles in 80 ns or 320 ns:
+  // the nominal 111 plus half a low-code step, so the search rounds instead of landing slow.
+  parameter THRESHOLD_FINE   = 114,
+  parameter THRESHOLD_COARSE = 114,
+  parameter HOLD_CYCLES      = 16
 ) (
   // A d_cosim instance lists the most significant bit first, so its nodes
   // follow these concatenations from left to right.
@@ -20,12 +19,12 @@ module tdc_cosim #(
 );
 
   tdc_digital #(
-    .WAIT_CYCLES   (WAIT_CYCLES),
-    .WINDOW_FINE   (WINDOW_FINE),
-    .WINDOW_COARSE (WINDOW_COARSE),
-    .TARGET_FINE   (TARGET_FINE),
-    .TARGET_COARSE (TARGET_COARSE),
-    .HOLD_CYCLES   (HOLD_CYCLES)
+    .WAIT_CYCLES      (WAIT_CYCLES),
+    .WINDOW_FINE      (WINDOW_FINE),
+    .WINDOW_COARSE    (WINDOW_COARSE),
+    .THRESHOLD_FINE   (THRESHOLD_FINE),
+    .THRESHOLD_COARSE (THRESHOLD_COARSE),
+    .HOLD_CYCLES      (HOLD_CYCLES)
   ) core (
     .CLK        (din[0]),
     .B          (din[9:1]),

@@ -1,11 +1,11 @@
 // Digital back end of the pipelined TDC.
 module tdc_digital #(
-  parameter int WAIT_CYCLES   = 8,
-  parameter int WINDOW_FINE   = 8,
-  parameter int WINDOW_COARSE = 32,
-  parameter int TARGET_FINE   = 111,
-  parameter int TARGET_COARSE = 111,
-  parameter int HOLD_CYCLES   = 16
+  parameter int WAIT_CYCLES      = 8,
+  parameter int WINDOW_FINE      = 8,
+  parameter int WINDOW_COARSE    = 32,
+  parameter int THRESHOLD_FINE   = 114,
+  parameter int THRESHOLD_COARSE = 114,
+  parameter int HOLD_CYCLES      = 16
 ) (
   input  logic       CLK,
   input  logic       RST_N,
@@ -55,11 +55,11 @@ module tdc_digital #(
 
   // CALIBRATION AND RANGE
   tdc_cal #(
-    .WAIT_CYCLES   (WAIT_CYCLES),
-    .WINDOW_FINE   (WINDOW_FINE),
-    .WINDOW_COARSE (WINDOW_COARSE),
-    .TARGET_FINE   (TARGET_FINE),
-    .TARGET_COARSE (TARGET_COARSE)
+    .WAIT_CYCLES      (WAIT_CYCLES),
+    .WINDOW_FINE      (WINDOW_FINE),
+    .WINDOW_COARSE    (WINDOW_COARSE),
+    .THRESHOLD_FINE   (THRESHOLD_FINE),
+    .THRESHOLD_COARSE (THRESHOLD_COARSE)
   ) cal (
     .clk          (CLK),
     .rst_n        (rst_n),

@@ -8,13 +8,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["tdc_digital.sv", "tdc_cal.sv", "tdc_correct.sv"]
 
-# The ring model gives 90.3 + 1.37 * code ring cycles per fine window and the
-# same per coarse window at code - 8, so the trim search must land on 15 and 23.
-EXPECTED_FINE = 15
+# The ring model gives 97.01 + code ring cycles per fine window and the same per
+# coarse window at code - 6. A bit is kept while the count is at most 114, so the
+# search lands on 17 and 23: those codes count 114 and the next ones 115.
+THRESHOLD = 114
+EXPECTED_FINE = 17
 EXPECTED_COARSE = 23
 
 TESTBENCH = r"""
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 module tdc_digital_tb;
   parameter real PERIOD = 10.0;
   parameter int  SCALE  = 1;
@@ -61,7 +63,7 @@ module tdc_digital_tb;
 
   function automatic real ring_frequency(input logic coarse, input logic [4:0] code);
     real cycles;
-    cycles = coarse ? 90.3 + 1.37 * (real'(code) - 8.0) : 90.3 + 1.37 * real'(code);
+    cycles = coarse ? 97.01 + real'(code) - 6.0 : 97.01 + real'(code);
     return cycles / (PERIOD * (coarse ? WINDOW_COARSE : WINDOW_FINE));
   endfunction
 
@@ -342,3 +344,11 @@ def test_digital(tmp_path, period, scale):
 
     counts = [int(c) for c in re.findall(r"window range \d trial \d+ count (\d+)", log)]
     assert len(counts) == 20
+
+    # Keep rule, including both sides of the threshold
+    decisions = re.findall(r"tdc_cal: range\s+\w+ bit \d trial \d+ count (\d+)\s+(kept|cleared)", log)
+    assert len(decisions) == 20
+    for count, decision in decisions:
+        assert (decision == "kept") == (int(count) <= THRESHOLD), (count, decision)
+    assert (str(THRESHOLD), "kept") in decisions
+    assert (str(THRESHOLD + 1), "cleared") in decisions
