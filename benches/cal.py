@@ -19,16 +19,23 @@ MODES = ("model", "loop")
 
 # Sweep
 RING_START = 0.35e-9
-PROBE_LAPS = 6         # nominal laps in code 0's first run, doubled while too few edges
+PROBE_LAPS = 4         # nominal laps in code 0's first run, doubled while too few edges
 PROBE_TRIES = 3
 GROUP = 16             # codes a simulation
-COLD_LAPS = 10         # coarse ring from its start, until VBP recovers from the ring's kick
-HOLD_LAPS = 3          # coarse ring at each further code
+COLD_LAPS = 11         # coarse ring from its start, until VBP recovers from the ring's kick
+HOLD_LAPS = 2          # coarse ring at a code one bit away from the one before
+CARRY_LAPS = 0.5       # more for every further bit that changes, as the DAC overshoots
+HOLD_SETTLE = 0.2      # laps from a code step to the timed lap
 LAP_MARGIN = 1.1       # the probe's last lap is still short of the settled lap
 
 
 def time_step(corner):
     return corner.td_nominal / 4
+
+
+def sweep_step(corner):
+    # The ring's own edges set the step; a shorter maximum moved its period by 0.01 % only.
+    return corner.td_nominal / 2
 
 
 # FULL SWEEP
@@ -45,7 +52,7 @@ xbias vdd 0 iref range tr0 tr1 tr2 tr3 tr4 vbn vbp vbt tdc_bias
 vph ph 0 0
 vring ringp 0 pwl(0 0 0.3n 0 {RING_START:.4e} {corner.vdd})
 xdut vdd 0 0 ph ringp vbn vbp vbt out t3 t5 ro tdc_stage
-xdiv vdd 0 ro 0 q0 q1 tdc_ringdiv
+xload ro2 ro vdd 0 sg13g2_buf_1
 """
 
 
@@ -55,7 +62,7 @@ def waveform_deck(corner, name, trims, stop):
 set wr_singlescale
 set wr_vecnames
 save ro
-tran {time_step(corner):.4e} {stop:.5e}
+tran {sweep_step(corner):.4e} {stop:.5e}
 wrdata {name}.txt v(ro)
 .endc
 """
@@ -88,7 +95,7 @@ def restart_deck(corner, codes, stop):
         trials.append(f"""
 {setting}
 reset
-tran {time_step(corner):.4e} $stop
+tran {sweep_step(corner):.4e} $stop
 meas tran r2_{code} when v(ro)={level} rise=2 td={RING_START:.4e}
 meas tran r3_{code} when v(ro)={level} rise=3 td={RING_START:.4e}
 let period = r3_{code} - r2_{code}
@@ -129,14 +136,17 @@ def sweep_steps(corner, rises):
     periods = {}
     for first in range(0, 32, GROUP):
         codes = list(range(first, min(first + GROUP, 32)))
-        starts = [0.0] + [RING_START + (COLD_LAPS + HOLD_LAPS * index) * lap for index in range(len(codes) - 1)]
-        stop = starts[-1] + HOLD_LAPS * lap
+        laps = [HOLD_LAPS + CARRY_LAPS * (bin(code ^ (code - 1)).count("1") - 1) for code in codes[1:]]
+        starts = [0.0, RING_START + COLD_LAPS * lap]
+        for count in laps[:-1]:
+            starts.append(starts[-1] + count * lap)
+        stop = starts[-1] + laps[-1] * lap
         name = f"sweep_{first}"
         trims = [f"pwl({points})" for points in code_pwl(codes, starts, corner.vdd)]
         text = waveform_deck(corner, name, trims, stop)
         found = ring_rises(corner, name, text)
         holds = list(zip([RING_START] + starts[1:], starts[1:] + [stop]))
-        periods.update(zip(codes, held_periods(found, holds)))
+        periods.update(zip(codes, held_periods(found, holds, HOLD_SETTLE)))
     return periods
 
 

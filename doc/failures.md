@@ -82,3 +82,39 @@ reset is the likely cure and is not built yet.
 The first whole sign-off stopped both ramp runs at signoff's default 30 minutes, because a
 whole-converter transient at a 20 ps step takes about 35 CPU-minutes. The ramp bench now runs
 at a 50 ps step with a 60-minute limit, and CI runs it at the typical corner only.
+
+## Calibration
+
+### The closed loop does not fit a CI run
+
+The cal bench first ran stage 1, the bias, the ring divider and the controller in d_cosim
+from reset until the selected range was held, 0.95 us of ringing (fine) or 2.1 us (coarse).
+The stage's ring costs about 5.5 CPU-seconds a nanosecond in the fine range and 3 in the
+coarse range at the fast corner (matrix load of the PSP devices, every timepoint set by the
+ring's own edges), so one run takes 1.5 to 2 CPU-hours. CI therefore runs the controller's RTL
+in Verilator against the ring periods swept on transistors in the same run, and prints
+`cal_model = 1`. The closed loop stays a record (`make cal`).
+
+### A sweep of full runs from each code's operating point
+
+The first sweep ran every code from its operating point for three settling and three timed
+laps, 32 runs of about 27 CPU-seconds at fast fine, over 14 minutes in all. A fine ring that
+starts cold is steady from its second lap (597.8, 598.2, 598.2, 598.4 ps at code 0), so the fine
+sweep now times only the second lap and ends each run a third of a lap after the code before
+reached its third edge.
+
+### A coarse ring that starts cold runs fast for ten laps
+
+At fast coarse, code 0, the ring's laps were 2269, 1624, 1708, 1758, 1789, 1805, 1816, 1820
+and 1827 ps. Enabling the line pulls VBP down by 7.5 mV (1.0513 to 1.0439 V), and with the
+coarse starve devices near threshold that is a 12 % faster ring, which recovers over about
+20 ns. A short run from each code's operating point would read the coarse periods up to 11 %
+short. The coarse sweep therefore starts the ring once for every 16 codes, lets it settle for
+eight laps and steps the code while it runs, timing the last lap of each code.
+
+A code step settles with the bias's time constant of about 6 ns (code 0 to 1: 1827.7, 1826.5,
+1823.0, 1820.0 ps), and at a carry (7 to 8, 23 to 24) the DAC overshoots for about four laps.
+With 2.5 laps a code the coarse periods therefore lag by about half a code, and a carry code
+can read up to one code fast (code 8 at 1699 ps, code 9 at 1711 ps with three laps a code).
+The controller in the loop waits 80 ns, so it does not see this. Settling every code fully
+would take about 26 CPU-minutes a run.
