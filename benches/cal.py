@@ -6,7 +6,8 @@ import numpy as np
 
 from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, measured, run, waveform
 from tdc.converter import COSIM, logic
-from tdc.search import best_code, code_pwl, controller_model, held_periods, print_figures
+from tdc.search import (best_code, code_pwl, controller_model, held_code, held_periods, print_figures,
+                        range_trials)
 from tdc.trim import RING_STAGES, bits
 from tdc.waveform import crossings
 
@@ -194,7 +195,7 @@ wrdata loop.txt v(range) v(gate) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(
 def closed_loop(corner):
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing; run make cosim first")
-    run(corner, "loop", deck("Calibration loop", corner, loop_deck(corner)), timeout=7000)
+    log = run(corner, "loop", deck("Calibration loop", corner, loop_deck(corner)), timeout=21600)
     names = ["v(range)", "v(gate)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vbn)", "v(vbp)"]
     wave = waveform(corner, "loop", names)
     level = corner.vdd / 2
@@ -211,10 +212,19 @@ def closed_loop(corner):
     closes = [t for t in crossings(wave, "v(gate)", level, "fall") if t < held_at]
     if not opens or len(opens) != len(closes):
         raise BenchError(f"{len(opens)} count windows opened and {len(closes)} closed before the range was held")
-    code = 0
+
+    # TRIM still shows the last trial when the range switches, so the held code comes from
+    # the controller's own report of its trials; the pins must agree on the upper bits.
+    trials = range_trials(log, corner.coarse)
+    if len(trials) != len(opens):
+        raise BenchError(f"the controller reported {len(trials)} trials for {len(opens)} count windows")
+    code = held_code(trials)
+    pins = 0
     for bit, name in zip(range(4, -1, -1), names[2:7]):
         if float(np.interp(held_at, wave.time, wave.signal(name))) > level:
-            code += 1 << bit
+            pins += 1 << bit
+    if pins != trials[-1][0]:
+        raise BenchError(f"TRIM reads {pins} at the range switch, the last trial was {trials[-1][0]}")
 
     # Bias at each window's start against its value at the window's end
     settling = []

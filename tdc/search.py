@@ -10,7 +10,7 @@ from tdc.ramp import FigureError
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["tdc_cosim.v", "tdc_digital.sv", "tdc_cal.sv", "tdc_correct.sv"]
 MODEL_BENCH = ROOT / "benches" / "cal_ring.sv"
-TRIAL = re.compile(r"^tdc_cal: range\s+(fine|coarse) bit (\d) trial ([01]{5}) count (\d+)\s+(kept|cleared)$", re.M)
+TRIAL = re.compile(r"tdc_cal: range\s+(fine|coarse) bit (\d) trial ([01]{5}) count (\d+)\s+(kept|cleared)\b")
 
 
 # TRIM SEARCH
@@ -99,17 +99,34 @@ def write_periods(path, periods_by_code):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def range_trials(log, coarse):
+    """The controller's trials of one range, as it prints them: (trial code, count, kept)."""
+    name = "coarse" if coarse else "fine"
+    return [(int(trial, 2), int(count), decision == "kept")
+            for range_name, _, trial, count, decision in TRIAL.findall(log) if range_name == name]
+
+
+def held_code(trials):
+    """The code that a search ends on: its last trial, less the bit under test if that was cleared."""
+    if not trials:
+        raise FigureError("no trials to take a code from")
+    trial, _, kept = trials[-1]
+    if trial == 0:
+        raise FigureError("a trial sets one bit at least")
+    return trial if kept else trial & (trial - 1)
+
+
 def parse_controller(log, coarse):
     """Held code, step count and trials of one range from the model bench's log."""
     held = re.findall(r"^held_code = (\d+)$", log, re.M)
     steps = re.findall(r"^steps = (\d+)$", log, re.M)
     if len(held) != 1 or len(steps) != 1:
         raise FigureError("the controller model printed no single held code and step count")
-    name = "coarse" if coarse else "fine"
-    trials = [(int(trial, 2), int(count), decision == "kept")
-              for range_name, _, trial, count, decision in TRIAL.findall(log) if range_name == name]
+    trials = range_trials(log, coarse)
     if len(trials) != int(steps[0]):
         raise FigureError(f"{len(trials)} trials printed for {steps[0]} steps")
+    if held_code(trials) != int(held[0]):
+        raise FigureError(f"held code {held[0]} is not where the trials end")
     return int(held[0]), int(steps[0]), trials
 
 

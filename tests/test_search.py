@@ -3,8 +3,8 @@ import math
 import pytest
 
 from tdc.ramp import FigureError
-from tdc.search import (best_code, binary_trim, code_pwl, controller_model, held_periods,
-                        parse_controller, print_figures, write_periods)
+from tdc.search import (best_code, binary_trim, code_pwl, controller_model, held_code, held_periods,
+                        parse_controller, print_figures, range_trials, write_periods)
 
 
 # TRIM SEARCH
@@ -142,12 +142,34 @@ def test_parse_controller():
     assert trials == [(16, 113, True), (24, 121, False), (20, 117, False), (18, 115, False), (17, 114, True)]
 
 
+def test_held_code():
+    assert held_code([(16, 100, True), (17, 114, True)]) == 17
+    assert held_code([(16, 100, True), (17, 115, False)]) == 16
+    assert held_code([(8, 120, False)]) == 0
+    assert held_code([(24, 110, True)]) == 24
+    assert held_code([(24, 118, False)]) == 16
+
+
+def test_held_code_refuses():
+    with pytest.raises(FigureError):
+        held_code([])
+    with pytest.raises(FigureError):
+        held_code([(0, 100, True)])
+
+
+def test_range_trials_keeps_one_range():
+    log = MODEL_LOG + "tdc_cal: range coarse bit 4 trial 10000 count 107    kept\n"
+    assert len(range_trials(log, 0)) == 5
+    assert range_trials(log, 1) == [(16, 107, True)]
+
+
 @pytest.mark.parametrize("log, coarse", [
     (MODEL_LOG, 1),
     (MODEL_LOG.replace("held_code = 17\n", ""), 0),
     (MODEL_LOG.replace("steps = 5", "steps = 4"), 0),
     (MODEL_LOG + "held_code = 17\n", 0),
     (MODEL_LOG.replace("held_code = 17", "held_code = x"), 0),
+    (MODEL_LOG.replace("held_code = 17", "held_code = 16"), 0),
     ("", 0),
 ])
 def test_parse_controller_refuses(log, coarse):

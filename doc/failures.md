@@ -91,7 +91,10 @@ The cal bench first ran stage 1, the bias, the ring divider and the controller i
 from reset until the selected range was held, 0.95 us of ringing (fine) or 2.1 us (coarse).
 The stage's ring costs about 5.5 CPU-seconds a nanosecond in the fine range and 3 in the
 coarse range at the fast corner (matrix load of the PSP devices, every timepoint set by the
-ring's own edges), so one run takes 1.5 to 2 CPU-hours. CI therefore runs the controller's RTL
+ring's own edges), so one run takes 1.5 to 2 CPU-hours. The loop deck at fast fine took
+549 CPU-seconds for its first 100 ns, of which 60 ns ran the ring at about 6.2 CPU-seconds a
+nanosecond, so the whole fine loop needs about 100 CPU-minutes and the coarse loop about two
+hours. CI therefore runs the controller's RTL
 in Verilator against the ring periods swept on transistors in the same run, and prints
 `cal_model = 1`. The closed loop stays a record (`make cal`).
 
@@ -110,11 +113,19 @@ and 1827 ps. Enabling the line pulls VBP down by 7.5 mV (1.0513 to 1.0439 V), an
 coarse starve devices near threshold that is a 12 % faster ring, which recovers over about
 20 ns. A short run from each code's operating point would read the coarse periods up to 11 %
 short. The coarse sweep therefore starts the ring once for every 16 codes, lets it settle for
-eight laps and steps the code while it runs, timing the last lap of each code.
+eleven laps and steps the code while it runs, timing the last lap of each code.
 
 A code step settles with the bias's time constant of about 6 ns (code 0 to 1: 1827.7, 1826.5,
 1823.0, 1820.0 ps), and at a carry (7 to 8, 23 to 24) the DAC overshoots for about four laps.
-With 2.5 laps a code the coarse periods therefore lag by about half a code, and a carry code
-can read up to one code fast (code 8 at 1699 ps, code 9 at 1711 ps with three laps a code).
-The controller in the loop waits 80 ns, so it does not see this. Settling every code fully
-would take about 26 CPU-minutes a run.
+With eight cold laps and 2.5 laps a code, code 1 read slower than code 0 (1819.5 against
+1815.2 ps), so the sweep's best code was 1 where the settled ring gives 0. Each code now holds
+two laps plus half a lap for every further bit that changes, after eleven cold laps. Code 0
+then reads 1827.4 ps, but the code after a carry still reads up to one code slow (code 8 at
+1702.1 ps, code 9 at 1710.1 ps). The controller in the loop waits 80 ns, so it does not see
+this. Settling every code fully would take about 26 CPU-minutes a run.
+
+### No operating point at the slow corner
+
+The cal bench fails at slow in both ranges, because the stage with its bias has no operating
+point there (transient solution failed after gmin stepping, see the stage's entry above). It
+prints no figures, so both cal rows are not measured at slow.
