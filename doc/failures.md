@@ -90,13 +90,12 @@ at a 50 ps step with a 60-minute limit, and CI runs it at the typical corner onl
 The cal bench first ran stage 1, the bias, the ring divider and the controller in d_cosim
 from reset until the selected range was held, 0.95 us of ringing (fine) or 2.1 us (coarse).
 The stage's ring costs about 5.5 CPU-seconds a nanosecond in the fine range and 3 in the
-coarse range at the fast corner (matrix load of the PSP devices, every timepoint set by the
-ring's own edges), so one run takes 1.5 to 2 CPU-hours. The loop deck at fast fine took
-549 CPU-seconds for its first 100 ns, of which 60 ns ran the ring at about 6.2 CPU-seconds a
-nanosecond, so the whole fine loop needs about 100 CPU-minutes and the coarse loop about two
-hours. CI therefore runs the controller's RTL
-in Verilator against the ring periods swept on transistors in the same run, and prints
-`cal_model = 1`. The closed loop stays a record (`make cal`).
+coarse range at the fast corner, because the matrix load of the PSP devices dominates and the
+ring's own edges set every timepoint. The loop deck at fast fine took 549 CPU-seconds for its
+first 100 ns, of which 60 ns ran the ring at about 6.2 CPU-seconds a nanosecond. The whole
+fine loop therefore needs about 100 CPU-minutes and the coarse loop about two hours. CI runs
+the controller's RTL in Verilator against the ring periods swept on transistors in the same
+run instead, and prints `cal_model = 1`. The closed loop stays a record (`make cal`).
 
 ### A sweep of full runs from each code's operating point
 
