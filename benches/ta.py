@@ -8,27 +8,29 @@ from tdc.waveform import crossings, edge_time
 
 HEAD = 6          # head cells and the closing cell ahead of cell 1
 WINDOW = 10e-9
+LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every corner
+TAPS = [f"v(xdut.c{k})" for k in range(9)]
 
 
 def positions(corner):
-    """Positions x in cells at which the input pulse stops; residues run from 4.5 Td down to 0."""
+    """Positions x in cells at which the line stops. The select adds its own delay to every
+    residue that reaches the amplifier, so x near 8 gives the smallest nonzero residue and x
+    beyond 8 a tap passed in the window, which gives a zero residue."""
     if corner.seed:
-        return [0.5, 7.0]
-    return [-0.5, 0.5, 1.5, 3.2, 4.5, 7.0, 7.9]
+        return [1.5, 7.0]
+    return [-0.5, 1.5, 6.0, 7.0, 7.7, 7.9, 8.6]
 
 
-def input_wave(corner, xs):
+def input_wave(corner, widths):
     points = ["0 0"]
-    for k, x in enumerate(xs):
-        rise = k * WINDOW + 1.5e-9
-        width = (HEAD + x) * corner.td_nominal
-        points += [f"{rise:.4e} 0", f"{rise + 50e-12:.4e} {corner.vdd}",
-                   f"{rise + 50e-12 + width:.4e} {corner.vdd}", f"{rise + 100e-12 + width:.4e} 0"]
+    for k, width in enumerate(widths):
+        rise = k * WINDOW + LAUNCH
+        points += [f"{rise:.5e} 0", f"{rise + 20e-12:.5e} {corner.vdd}",
+                   f"{rise + 20e-12 + width:.5e} {corner.vdd}", f"{rise + 40e-12 + width:.5e} 0"]
     return " ".join(points)
 
 
-def body(corner, xs):
-    stop = len(xs) * WINDOW
+def body(corner, widths, probes, stop):
     return f"""
 vdd vdd 0 {corner.vdd}
 iref vdd iref dc 20u
@@ -39,7 +41,7 @@ xbias vdd 0 iref range 0 0 0 0 vdd vbn vbp vbt tdc_bias
 vclk clks 0 pulse(0 {corner.vdd} 0 50p 50p 4.95n 10n)
 rclk clks clkr 50
 xclk ph clkr vdd 0 sg13g2_buf_4
-vin ins 0 pwl({input_wave(corner, xs)})
+vin ins 0 pwl({input_wave(corner, widths)})
 rin ins inr 50
 xin in inr vdd 0 sg13g2_buf_2
 
@@ -49,53 +51,105 @@ xload outb out vdd vdd 0 sg13g2_and2_1
 .control
 set wr_singlescale
 set wr_vecnames
-save out xdut.resen xdut.fired xdut.c2 xdut.c6
+save {" ".join(p[2:-1] for p in probes)}
 tran 5p {stop:.4e}
-wrdata ta.txt v(out) v(xdut.resen) v(xdut.fired) v(xdut.c2) v(xdut.c6)
+wrdata ta.txt {" ".join(probes)}
 .endc
 """
 
 
-def widths(time, values, vdd, start, stop):
-    inside = (time >= start) & (time <= stop)
-    return np.trapezoid(values[inside], time[inside]) / vdd
+def simulate(corner, extra, name, title, widths, probes, stop=None):
+    stop = stop or len(widths) * WINDOW
+    text = deck(title, corner, body(corner, widths, probes, stop).replace("ta.txt", f"{name}.txt"), extra)
+    run(corner, name, text)
+    wave = waveform(corner, name, probes)
+    if wave.time[-1] < stop * 0.999:
+        raise BenchError("the transient ended early")
+    return wave
+
+
+def residue(wave, k, level):
+    """RESEN rise to FIRED rise after the window closes; zero if FIRED is already high."""
+    start, stop = k * WINDOW + WINDOW / 2, (k + 1) * WINDOW
+    resume = edge_time(wave, "v(xdut.resen)", level, "rise", after=start)
+    fired = wave.signal("v(xdut.fired)")
+    if np.interp(resume, wave.time, fired) >= level:
+        return resume, 0.0
+    rises = [t for t in crossings(wave, "v(xdut.fired)", level, "rise") if resume < t < stop]
+    if not rises:
+        raise BenchError(f"window {k}: FIRED never rose after RESEN")
+    return resume, rises[0] - resume
+
+
+def calibrate(corner, extra):
+    """Tap times of a pulse that runs through the line, then the stop position of a pulse aimed
+    at x = 5.5, read from the first tap that fires when the line resumes."""
+    level = corner.vdd / 2
+    probes = ["v(xdut.en)"] + TAPS
+    long = min((HEAD + 12) * corner.td_nominal * 1.6, 3.4e-9)
+    wave = simulate(corner, extra, "ta_taps", "Time amplifier bench, tap times", [long], probes, WINDOW / 2)
+    # Times run from the enable's rise, which the input's fall mirrors when it stops the line.
+    launch = edge_time(wave, "v(xdut.en)", level, "rise", after=LAUNCH)
+    taps = np.array([edge_time(wave, name, level, "either", after=launch) - launch for name in TAPS])
+    if not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
+        raise BenchError(f"tap times out of order: {taps}")
+    td = (taps[6] - taps[2]) / 4
+    enable = taps[0] - HEAD * td
+
+    aim = 5.5
+    wave = simulate(corner, extra, "ta_stop", "Time amplifier bench, stop position",
+                    [long, stop_width(taps, td, aim)], probes, WINDOW + 8.5e-9)
+    resume = edge_time(wave, "v(xdut.en)", level, "rise", after=WINDOW + WINDOW / 2)
+    first = [(edge_time(wave, name, level, "either", after=resume), k) for k, name in enumerate(TAPS)
+             if any(t > resume for t in crossings(wave, name, level, "either"))]
+    if not first:
+        raise BenchError("no tap fired after the line resumed")
+    time, k = min(first)
+    stopped = k - (time - resume - enable) / td
+    return taps, td, stopped - aim
+
+
+def stop_width(taps, td, x):
+    if x <= 0:
+        return taps[0] + x * td
+    if x >= 8:
+        return taps[8] + (x - 8) * td
+    return float(np.interp(x, np.arange(9), taps))
 
 
 def main():
     corner = corner_from_env()
-    xs = positions(corner)
     # The drawn stage's own configuration lists no bias, so its schematic is included here.
     extra = [] if ".subckt tdc_bias " in corner.netlist.read_text().lower() else ["spice/tdc_bias.sp"]
-    run(corner, "ta", deck("Time amplifier through one stage", corner, body(corner, xs), extra))
-    wave = waveform(corner, "ta", ["v(out)", "v(xdut.resen)", "v(xdut.fired)", "v(xdut.c2)", "v(xdut.c6)"])
-    time = wave.time
-    if time[-1] < len(xs) * WINDOW * 0.999:
-        raise BenchError("the transient ended early")
+    taps, td, shift = calibrate(corner, extra)
 
-    residues, outputs = [], []
+    xs = positions(corner)
+    widths = [stop_width(taps, td, x - shift) for x in xs]
+    wave = simulate(corner, extra, "ta", "Time amplifier through one stage", widths,
+                    ["v(out)", "v(xdut.resen)", "v(xdut.fired)"])
+    time, out = wave.time, wave.signal("v(out)")
+
     level = corner.vdd / 2
+    residues, outputs, ends = [], [], []
     for k in range(len(xs)):
-        start, stop = k * WINDOW + 5e-9, (k + 1) * WINDOW
-        resume = edge_time(wave, "v(xdut.resen)", level, "rise", after=start)
-        fired = [t for t in crossings(wave, "v(xdut.fired)", level, "rise") if start < t < stop]
-        residues.append(max(0.0, fired[0] - resume) if fired else 0.0)
-        outputs.append(widths(time, wave.signal("v(out)"), corner.vdd, start, stop))
+        resume, r = residue(wave, k, level)
+        start, stop = k * WINDOW + WINDOW / 2, (k + 1) * WINDOW
+        inside = (time >= start) & (time <= stop)
+        residues.append(r)
+        outputs.append(np.trapezoid(out[inside], time[inside]) / corner.vdd)
+        falls = [t for t in crossings(wave, "v(out)", level, "fall") if start < t < stop]
+        ends.append((falls[-1] - start) if falls else WINDOW / 2)
     residues, outputs = np.array(residues), np.array(outputs)
 
-    # cell delay from taps 2 to 6, which rise as the edge passes, in the window that runs furthest
-    k = len(xs) - 1
-    t2 = edge_time(wave, "v(xdut.c2)", corner.vdd / 2, "rise", after=k * WINDOW + 1.4e-9)
-    t6 = edge_time(wave, "v(xdut.c6)", corner.vdd / 2, "rise", after=k * WINDOW + 1.4e-9)
-    td = (t6 - t2) / 4
-
     gain, intercept = np.polyfit(residues, outputs, 1)
-    offsets = (outputs - 2 * residues) / td - HEAD
     figures = {"ta_gain": gain, "td_ps": td * 1e12}
     if not corner.seed:
+        offsets = (outputs - 2 * residues) / td - HEAD
         deviation = (outputs - gain * residues - intercept) / td
         figures.update(ta_offset_cells=float(np.mean(offsets)),
                        ta_offset_spread_cells=float(np.max(offsets) - np.min(offsets)),
-                       ta_dev_cells=float(np.max(np.abs(deviation))))
+                       ta_dev_cells=float(np.max(np.abs(deviation))),
+                       out_end_ns=float(max(ends)) * 1e9)
         for k, (r, o) in enumerate(zip(residues, outputs)):
             figures[f"residue_td_{k}"] = r / td
             figures[f"output_td_{k}"] = o / td

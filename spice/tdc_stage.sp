@@ -50,7 +50,7 @@ XL5 VDD VSS TC5 PHB T5 T5N tdc_latch
 * delay after RESUME is not doubled by the amplifier. A tap that fired before gives none.
 XRE RESEN RESUME EN VDD VSS sg13g2_and2_1    ; one small load on the enable net
 XSEL VDD VSS T3 T3N T5 T5N TC4 TC6 TC8 FIRED tdc_select
-XTA VDD VSS VBT RST RESEN FIRED OUT tdc_ta
+XTA VDD VSS VBT VBN VBP RESEN FIRED OUT tdc_ta
 
 * RING OUTPUT
 XRO RO TC8 VDD VSS sg13g2_buf_2                      ; drives the divider off the ring node

@@ -1,123 +1,112 @@
 .include tdc_comp.sp
-.subckt tdc_ta VDD VSS VBT RST RESEN FIRED OUT
-.param wpu=24u lpu=6u wnu=16u lnu=24u wpc=2u lpc=0.13u wnc=2u lnc=0.5u
-.param cmim=4.6u lbn=10u
-.param lrt=51.5u lra=6.5u lrb=4u lrl=28.5u
+.subckt tdc_ta VDD VSS VBT VBN VBP RESEN FIRED OUT
+.param wpu=36u lpu=2u wnu=16u lnu=8u wsp=4u lsp=0.18u wsn=2u lsn=0.2u cmim=5u
 
-* REFERENCE
-XMR PG VBT VSS VSS sg13_lv_nmos w=1u l=4u                   ; long copy of the VBT unit; absolute level only
-XMPD XD PG VDD VDD sg13_lv_pmos w={wpu} l={lpu}             ; PMOS unit, 144 um2 for 0.2 % ratio matching
-XMPDC PG VPC XD VDD sg13_lv_pmos w={wpc} l={lpc}            ; same density as the charge cascodes
+* UNIT MIRRORS
+* The gain is (XPC1 + XPC2) / XPH times XND / XNS. XPD only sets the level of PG.
+XMR PG VBT VSS VSS sg13_lv_nmos w=1u l=1u                  ; copy of the VBT unit
+XPD PG PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; PMOS diode
+XPH PH PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; PMOS unit, 72 um2 for 0.3 % matching
+XPHC NG VON PH VDD sg13_lv_pmos w={wsp/2} l={lsp}          ; half switch, PH sits at the charge units' drain level
+XNDC NG VNC ND VSS sg13_lv_nmos w={wsn} l={lsn}            ; copy of the sink cascode, ND sits at the sinks' drain level
+XND ND NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; NMOS diode unit, 128 um2 for 0.35 % matching
+XCNG NG VSS cap_cmim w=20u l=20u                           ; holds the sink gates against drain kicks
 
-* CASCODE BIAS
-XMBP VPC VBT VSS VSS sg13_lv_nmos w=1u l=2u                 ; about Isum/2
-XMBPD VPC VPC VDD VDD sg13_lv_pmos w=4u l=1u                ; sets about 0.13 V across the mirrors
-XMBS VPS PG VDD VDD sg13_lv_pmos w={wpu} l={lpu}            ; one PMOS unit
-XMBSD VPS VPS VSS VSS sg13_lv_nmos w=3u l=1u                ; puts XT near 0.9 V, under the static cascode
-XMBN VNC PG VDD VDD sg13_lv_pmos w={wpu} l={lpu}            ; one PMOS unit
-XMBND VNC VNC VSS VSS sg13_lv_nmos w=3u l={lbn}             ; YD near 0.22 V keeps the discharge saturated to 0.3 V
-XMBT VNS PG VDD VDD sg13_lv_pmos w={wpu} l={lpu}
-XMBTD VNS VNS VSS VSS sg13_lv_nmos w=3u l={lbn}
-XCPC VPC VSS cap_cmim w=12u l=12u                           ; about 0.2 pF
-XCPS VPS VSS cap_cmim w=26u l=26u                           ; about 1 pF against the gate charge of each edge
-XCNC VNC VSS cap_cmim w=12u l=12u
-XCNS VNS VSS cap_cmim w=26u l=26u
-
-* HALF PATH
-XMPH XH PG VDD VDD sg13_lv_pmos w={wpu} l={lpu}             ; one unit against four in the charge copy
-XMPHC NG VPC XH VDD sg13_lv_pmos w={wpc} l={lpc}
-XMND YD NG VSS VSS sg13_lv_nmos w={wnu} l={lnu}             ; NMOS unit, 384 um2 for 0.2 % ratio matching
-XMNDC NG VNC YD VSS sg13_lv_nmos w={wnc} l={lnc}            ; same density as the discharge cascodes
+* SWITCH LEVELS
+* VON keeps the charge switches saturated just below the units' drain limit and VNC biases
+* the sink cascodes. Both diodes track threshold and current over range and corner.
+XMX VON VON VDD VDD sg13_lv_pmos w=1u l=0.5u               ; VON = VDD - Vt - 0.45 V at the fine current
+XNX VON VBT VSS VSS sg13_lv_nmos w=1u l=1u                 ; one VBT unit
+XMY VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=4u               ; VNC = Vt + 0.35 V at the fine current
+XPY VNC PG VDD VDD sg13_lv_pmos w=9u l={lpu} ng=3          ; quarter unit
+XCON VON VSS cap_cmim w=36u l=36u                          ; absorbs the switch gate charge
+XCNC VNC VSS cap_cmim w=14u l=14u
 
 * CHARGE
-* RESEN steers the current from XMAD to XMA, a saturated pair, so XT holds its level.
-* XMB is a low-ohm switch, so XU sits at the capacitor level before RESEN and the current
-* need not charge XU first. FIRED opens XMB before XMBD dumps XU: charge on XU never reaches CAP.
-XMPS XS PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} m=4         ; four units, I
-XMPCS XT VPC XS VDD sg13_lv_pmos w={wpc} l={lpc} m=4        ; static cascode
-XMA XU GA XT VDD sg13_lv_pmos w={wpc} l={lpc}               ; RESEN side, small: its GA feedthrough is the main error
-XMAD VSS GAB XT VDD sg13_lv_pmos w={wpc} l={lpc}            ; dump side, same size
-XMAX XU GAB XU VDD sg13_lv_pmos w=1u l={lpc}                ; half-size dummy cancels the GA feedthrough
-XMB CAP GBN XU VSS sg13_lv_nmos w=4u l=0.13u                ; FIRED switch, about 0.4 kohm, drops 12 mV
-XMBD XU GBD VSS VSS sg13_lv_nmos w=1u l=0.13u               ; dump, only has to sink I
-XMBX CAP GBD CAP VSS sg13_lv_nmos w=2u l=0.13u              ; half-size dummy cancels the XMB feedthrough
+* GA steers the current from dump to the capacitor. Both switches are saturated on VON, so
+* the drain T holds its level and its capacitance takes no charge.
+XPC1 T PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; charge unit one
+XPC2 T PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; charge unit two
+XSA CAP GA T VDD sg13_lv_pmos w={wsp} l={lsp}              ; to the capacitor
+XSD VSS GAB T VDD sg13_lv_pmos w={wsp} l={lsp}             ; to dump
 
 * DISCHARGE
-XMNS YS NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} m=2         ; two units, I/2
-XMNCN CAP HON YS VSS sg13_lv_nmos w={wnc} l={lnc} m=2       ; switched cascode, 0.5 um for output resistance
-XMNCF VDD HOFF YS VSS sg13_lv_nmos w={wnc} l={lnc} m=2      ; dump side, same size
-XMNSR YR NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} m=2        ; replica copy
-XMNCNR CAPR HONR YR VSS sg13_lv_nmos w={wnc} l={lnc} m=2
-XMNCFR VDD HOFFR YR VSS sg13_lv_nmos w={wnc} l={lnc} m=2
+* Both sinks run from RESEN to their own trip, so the main one nets I/2 up while it charges.
+* The switch node follows the capacitor the whole time, so it adds to both slopes alike.
+XNS YM NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; main sink, one unit
+XNC ZM VNC YM VSS sg13_lv_nmos w={wsn} l={lsn}             ; static cascode holds YM at ND
+XNW CAP HM ZM VSS sg13_lv_nmos w=1u l=0.13u                ; to the capacitor
+XNWD VDD HMB ZM VSS sg13_lv_nmos w=1u l=0.13u              ; dump keeps the sink running
+XNSR YR NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4       ; replica sink
+XNCR ZR VNC YR VSS sg13_lv_nmos w={wsn} l={lsn}
+XNWR CAPR HR ZR VSS sg13_lv_nmos w=1u l=0.13u
+XNWDR VDD HRB ZR VSS sg13_lv_nmos w=1u l=0.13u
+XSXR CAPR VDD VDD VDD sg13_lv_pmos w={wsp} l={lsp}         ; off copy of the main's charge switch
 
-* CAPACITORS AND RESET
-XC CAP VSS cap_cmim w={cmim} l={cmim}                       ; 32 fF; the node is about 80 fF with switches and comparator
-XCR CAPR VSS cap_cmim w={cmim} l={cmim}                     ; replica, same size
-XMBR CAPR VSS VSS VSS sg13_lv_nmos w=4u l=0.13u             ; off copies of XMB and XMBX load the replica alike
-XMBXR CAPR VSS CAPR VSS sg13_lv_nmos w=2u l=0.13u
-XMRS CAP RST VPM VSS sg13_lv_nmos w=2u l=0.13u              ; pass gate settles the capacitor within the reset
-XMRSP CAP RSTB VPM VDD sg13_lv_pmos w=2u l=0.13u            ; equal PMOS half cancels most of the injection
-XMRSR CAPR RST VPR VSS sg13_lv_nmos w=2u l=0.13u            ; replica, same
-XMRSPR CAPR RSTB VPR VDD sg13_lv_pmos w=2u l=0.13u
-XIR RSTB RST VDD VSS sg13g2_inv_1
+* CAPACITORS AND PRECHARGE
+XC CAP VSS cap_cmim w={cmim} l={cmim}                      ; about 40 fF, 55 fF with the switches
+XCR CAPR VSS cap_cmim w={cmim} l={cmim}                    ; replica, same
+* Both capacitors sit on VP while RESEN is low and on VSS once their comparator has tripped,
+* so each has one defined state at rest.
+XRM CAP RESENB VP VSS sg13_lv_nmos w=2u l=0.13u            ; the whole window to settle
+XRR CAPR RESENB VP VSS sg13_lv_nmos w=2u l=0.13u
+XRMP CAP RB VP VDD sg13_lv_pmos w=2u l=0.13u               ; PMOS half takes back most of the NMOS charge
+XRRP CAPR RB VP VDD sg13_lv_pmos w=2u l=0.13u
+XKM CAP TRIPM VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; holds a tripped capacitor
+XKR CAPR TRIPR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * LEVELS
-* VPM - VPR sets the 6 Td offset, VPR - VTHR the common step.
-* The common step is about 3 Td: the replica comparator must recover within the reset.
-XR1A VDD R1 VSS rppd w=0.5u l={lrt/4}                      ; low-ohm rppd holds the taps against kickback
-XR1B R1 R2 VSS rppd w=0.5u l={lrt/4}
-XR1C R2 R3 VSS rppd w=0.5u l={lrt/4}
-XR1D R3 VPM VSS rppd w=0.5u l={lrt/4}
-XR2 VPM VPR VSS rppd w=0.5u l={lra}                        ; main precharge above the replica
-XR3 VPR VTHR VSS rppd w=0.5u l={lrb}                       ; replica precharge above the threshold
-XR4A VTHR R4 VSS rppd w=0.5u l={lrl/2}                     ; threshold near 0.3 VDD
-XR4B R4 VSS VSS rppd w=0.5u l={lrl/2}
-XCPM VPM VSS cap_cmim w=20u l=20u                           ; about 0.6 pF against the reset charge
-XCPR VPR VSS cap_cmim w=20u l=20u
-XCTH VTHR VSS cap_cmim w=20u l=20u                          ; holds the threshold against two kickbacks
+* VP - VTH is the common step, about 3 Td of discharge.
+XR1 VDD VP VSS rhigh w=1u l=34.3u                          ; VP near 0.405 VDD
+XR2 VP VTH VSS rhigh w=1u l=2.6u                           ; step, 54 mV at 1.2 V
+XR3 VTH VSS VSS rhigh w=1u l=20.7u                         ; VTH near 0.36 VDD
+XCVP VP VSS cap_cmim w=20u l=20u                           ; about 0.6 pF against the precharge
+XCTH VTH VSS cap_cmim w=20u l=20u
 
 * COMPARATORS
-XCMM VDD VSS CAP VTHR VBT AM tdc_comp
-XCMR VDD VSS CAPR VTHR VBT AR tdc_comp
+XCM VDD VSS CAP VTH PG RESENB ABOVEM tdc_comp
+XCR2 VDD VSS CAPR VTH PG RESENB ABOVER tdc_comp
+XTM TRIPM ABOVEM VDD VSS sg13g2_inv_1
+XOUT OUT ABOVER TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, main not yet
 
-* OUTPUT
-XIAR ARB AR VDD VSS sg13g2_inv_1
-XAO OUT ARB AM DONE VDD VSS sg13g2_and3_1                    ; replica tripped, main not yet; DONE masks the reset
+* CHARGE WINDOW
+* The window opens on RESEN and closes three cells after DONE = RESEN AND FIRED, so a
+* zero residue still gives 3 Td of charge and 6 Td of output.
+XBR RB RESEN VDD VSS sg13g2_buf_2                          ; sharp and equal edges for the NAND
+XBF FB FIRED VDD VSS sg13g2_buf_2
+XRB RESENB RB VDD VSS sg13g2_inv_2
+XFL FL FB VDD VSS sg13g2_inv_2                             ; gives FB the load of RB
+XFLP FM FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; and of the GA NAND input
+XFLN FM FB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XDP1 DONEB RB VDD VDD sg13_lv_pmos w=1u l=0.13u            ; NAND with both stack orders, so
+XDP2 DONEB FB VDD VDD sg13_lv_pmos w=1u l=0.13u            ; RESEN and FIRED see one delay
+XDN1 DONEB RB DA VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN2 DA FB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN3 DONEB FB DB VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN4 DB RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* DISCHARGE ENABLE
-* Each discharge stops at its own trip, so every reset starts from the same level.
-XAD DONE RESEN FIRED VDD VSS sg13g2_and2_1
-XNAM DISNM DONE AM VDD VSS sg13g2_nand2_1
-XIAM DISM DISNM VDD VSS sg13g2_inv_1
-XNAR DISNR DONE AR VDD VSS sg13g2_nand2_1
-XIARR DISR DISNR VDD VSS sg13g2_inv_1
+* The cells stay enabled, so their inner nodes have the same history at every residue.
+XD1 VDD VSS DONEB D1 TD1 VDD VSS VSS VDD VBN VBP tdc_cell
+XD2 VDD VSS D1 D2 TD2 VDD VSS VSS VDD VBN VBP tdc_cell
+XD3 VDD VSS D2 D3 TD3 VDD VSS VSS VDD VBN VBP tdc_cell
 
-* FIRST SWITCH DRIVERS
-XBRE RESENI RESEN VDD VSS sg13g2_buf_4                       ; strong edge, XMA must start within a few ps
-XIRE RESENB RESENI VDD VSS sg13g2_inv_2
-XGAP GA RESENI VDD VDD sg13_lv_pmos w=4u l=0.13u             ; strong pull-up, turns the switch off fast
-XGAN GA RESENI VPS VSS sg13_lv_nmos w=4u l=0.13u             ; pulls the gate to VPS fast: sets the charge start
-XGBP GAB RESENB VDD VDD sg13_lv_pmos w=4u l=0.13u           ; as the GA driver
-XGBN GAB RESENB VPS VSS sg13_lv_nmos w=4u l=0.13u
+* CHARGE SWITCH DRIVERS
+* Two gates referred to VON. GA takes RB and GAB takes RESENB, one gate later, so the
+* capacitor switch opens before the dump switch closes and T never floats.
+XGP1 GX RESENB VDD VDD sg13_lv_pmos w=2u l=0.13u           ; NOR: GAB high while charging
+XGP2 GAB D3 GX VDD sg13_lv_pmos w=2u l=0.13u               ; loads D3 like a cell input
+XGN1 GAB RESENB VON VSS sg13_lv_nmos w=1u l=0.13u
+XGN2 GAB D3 VON VSS sg13_lv_nmos w=2u l=0.13u
+XGAP1 GA RB VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; NAND: GA low while charging
+XGAP2 GA TD3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XGAN1 GA RB GY VSS sg13_lv_nmos w=1u l=0.13u
+XGAN2 GY TD3 VON VSS sg13_lv_nmos w=1u l=0.13u
 
-* SECOND SWITCH DRIVERS
-XBFI FIREDI FIRED VDD VSS sg13g2_buf_4                       ; same path as RESEN
-XIF1 FD1 FIREDI VDD VSS sg13g2_inv_1                         ; two gates match the slower GA edge
-XIF2 FD2 FD1 VDD VSS sg13g2_inv_1
-XIFI GBN FD2 VDD VSS sg13g2_inv_2                            ; opens XMB
-XIFD GBD GBN VDD VSS sg13g2_inv_1                            ; dump closes one gate later
-
-* DISCHARGE SWITCH DRIVERS
-XHNT HON DISM VNS VSS sg13_lv_nmos w=3u l=0.13u             ; pass gate to VNS, passes 0.6 to 0.8 V
-XHPT HON DISNM VNS VDD sg13_lv_pmos w=3u l=0.13u
-XHNN HON DISNM VSS VSS sg13_lv_nmos w=2u l=0.13u            ; off to VSS
-XHFT HOFF DISNM VNS VSS sg13_lv_nmos w=3u l=0.13u           ; as the HON driver
-XHFP HOFF DISM VNS VDD sg13_lv_pmos w=3u l=0.13u
-XHFN HOFF DISM VSS VSS sg13_lv_nmos w=2u l=0.13u
-XHNTR HONR DISR VNS VSS sg13_lv_nmos w=3u l=0.13u           ; replica, same
-XHPTR HONR DISNR VNS VDD sg13_lv_pmos w=3u l=0.13u
-XHNNR HONR DISNR VSS VSS sg13_lv_nmos w=2u l=0.13u
-XHFTR HOFFR DISNR VNS VSS sg13_lv_nmos w=3u l=0.13u
-XHFPR HOFFR DISR VNS VDD sg13_lv_pmos w=3u l=0.13u
-XHFNR HOFFR DISR VSS VSS sg13_lv_nmos w=2u l=0.13u
+* SINK SWITCH DRIVERS
+* A sink runs from RESEN to its own trip.
+XHM HM RESENB TRIPM VDD VSS sg13g2_nor2_1
+XHMI HMB HM VDD VSS sg13g2_inv_1
+XTR TRIPR ABOVER VDD VSS sg13g2_inv_1
+XHR HR RESENB TRIPR VDD VSS sg13g2_nor2_1
+XHRI HRB HR VDD VSS sg13g2_inv_1
 .ends tdc_ta
