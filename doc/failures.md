@@ -82,3 +82,51 @@ reset is the likely cure and is not built yet.
 The first whole sign-off stopped both ramp runs at signoff's default 30 minutes, because a
 whole-converter transient at a 20 ps step takes about 35 CPU-minutes. The ramp bench now runs
 at a 50 ps step with a 60-minute limit, and CI runs it at the typical corner only.
+
+## Time amplifier rebuild
+
+The rebuilt amplifier steers a PMOS charge current (two units) onto the capacitor with a
+saturated switch pair referred to VON, so the units' drain T keeps its level. Both sinks (one
+NMOS unit each, behind a static cascode on VNC) run from RESEN until their own comparator trips,
+so the main capacitor nets I/2 upwards while it charges and the output is exactly 2 x the charge
+window. The window opens on RESEN and closes three always-enabled gated cells after
+DONE = RESEN AND FIRED, so a zero residue still gives 6 Td of output. While RESEN is low both
+capacitors sit on VP; a tripped capacitor is held on VSS. The attempts below were run on the
+block bench (benches/ta_block.sp) at tt, fine range, schematic, unless named otherwise.
+
+- Wide charge switches (12/0.3 um) put 30 fF on each switch gate. Their edges took 200 ps and
+  kicked VON by 40 to 50 mV, and a zero-residue window (120 ps) never opened the capacitor
+  switch fully: the output was 20 to 90 ps for every residue (gain 0.36). Switches of 4/0.13 um
+  (later 4/0.18 um) fixed it.
+- A 2 um NMOS precharge switch at VP = 0.445 VDD had too little gate drive to settle within
+  the 0.35 ns reset, and its charge at turn-off (about 3 fC, 55 mV) left both capacitors below
+  VTH, so both comparators tripped before the charge. The capacitors are now precharged for the
+  whole window through an NMOS and PMOS pair, at VP = 0.405 VDD and VTH = 0.36 VDD.
+- Sinks switched off at their drain collapsed the long (24/6 um) sink into triode. At turn-on
+  the switch drew 100 to 125 uA for 150 ps to refill the sink's channel, and both capacitors
+  fell at 1.7 mV/ps instead of 0.47 mV/ps. Each sink now runs continuously into a dump switch
+  behind a static cascode, and the switch node follows the capacitor through the charge and the
+  discharge, so it adds to both slopes alike.
+- With both capacitors floating once held, ngspice found no operating point for the block at
+  the slow corner (NaN after source stepping). A 1 Gohm leak to VP cured it, which showed the
+  cause. The capacitors are now held on VP while RESEN is low and on VSS after their trip, and
+  the stage with its bias then has an operating point at the slow corner.
+- NMOS dummies with drain and source both on the capacitor stopped the transient with
+  'timestep too small' at an unrelated source edge (gear, reltol 1e-4). The PMOS half of the
+  precharge pair takes back the NMOS charge instead.
+- The window cells first copied the next stage's head (first cell fired by its own enable,
+  DONE). The held inner node of the first cell floated to 1.43 V and the transient stopped with
+  'timestep too small'. On the line's own enables the cells ran 276 ps each in the coarse range
+  when fired just after RESUME (finding T9), which would make the offset depend on the residue.
+  The cells are now always enabled, so their history is the same at every residue.
+- The dump switch closed 70 ps before the capacitor switch opened, T rose by 100 mV, and that
+  charge leaked onto the capacitor through the window: 62 uA instead of the static 55.6 uA, and
+  a gain of 2.09 to 2.13. The capacitor switch now takes buffered RESEN one gate ahead of the
+  dump switch (make before break); the block gain became 2.05.
+- In the stage (ta bench, tt, fine, schematic) the select path (tap buffer, nor2, or3) and the
+  and2 that makes RESEN add about 110 ps to every residue that reaches the amplifier, so residues
+  between zero and about 2.7 Td (fine) cannot be produced: a tap passed before RESUME gives zero
+  and a line stopped just short of tap 8 gives about 2.7 Td. The bench therefore spans zero and
+  2.7 to 9 Td in the fine range. The stage gain read 2.16 with the zero-residue points and about
+  2.09 without them, and the zero-residue output (3.5 Td) sits about one cell below the line
+  through the other residues.
