@@ -130,3 +130,10 @@ block bench (benches/ta_block.sp) at tt, fine range, schematic, unless named oth
   2.7 to 9 Td in the fine range. The stage gain read 2.16 with the zero-residue points and about
   2.09 without them, and the zero-residue output (3.5 Td) sits about one cell below the line
   through the other residues.
+- In the coarse range (ta bench, tt, schematic) the replica trips 2.5 ns after RESEN and the
+  main pulse runs into the next window, so the zero-residue windows give no pulse and the gain
+  reads 0.90. Both comparators take the quarter current of the coarse range, and their PMOS
+  input pair at VTH = 0.36 VDD leaves the tail about 0.1 to 0.2 V, so each trip takes about
+  1 ns (fine) to 2 ns (coarse) after the step. At the slow corner (fine) the start is 1.5 ns
+  after RESEN and the largest residue again runs past the half period. The comparator needs a
+  range-independent, faster bias and more headroom before the coarse range can work.
