@@ -137,3 +137,6 @@ block bench (benches/ta_block.sp) at tt, fine range, schematic, unless named oth
   1 ns (fine) to 2 ns (coarse) after the step. At the slow corner (fine) the start is 1.5 ns
   after RESEN and the largest residue again runs past the half period. The comparator needs a
   range-independent, faster bias and more headroom before the coarse range can work.
+- At the slow corner in the coarse range the untrimmed line (mid code) runs about 290 ps a cell
+  and its head takes 1.9 ns, so a pulse launched 1.5 ns into the window reaches only tap 3
+  before the window closes and the ta bench cannot place its stops there.
