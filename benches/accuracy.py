@@ -12,11 +12,10 @@ from tdc.waveform import crossings
 REFERENCE = "method=trap reltol=1e-5"
 CANDIDATES = {
     "gear_1e4": "method=gear reltol=1e-4",
+    "gear_1e4_klu": "method=gear reltol=1e-4 klu",
+    "trap_1e4_klu": "method=trap reltol=1e-4 klu",
     "gear_3e5_klu": "method=gear reltol=3e-5 klu",
     "trap_3e5_klu": "method=trap reltol=3e-5 klu",
-    "gear_2e5_klu": "method=gear reltol=2e-5 klu",
-    "trap_2e5_klu": "method=trap reltol=2e-5 klu",
-    "trap_1e5_klu": "method=trap reltol=1e-5 klu",
 }
 NODES = ["v(xcore.pulse)", "v(xcore.o1)", "v(xcore.o2)", "v(xcore.o3)"]
 CYCLES = 6

@@ -4,8 +4,11 @@ Design review findings
 The plan was reviewed before any circuit existed. The table keeps each finding with its failing
 case, severity, the fix we adopted and the test or run that covers it, and its status in this
 first circuit. R1 to R11 come from the first review, S1 to S4 from a second reading of the plan,
-and C1 to C5 from a review of the plan as this circuit changed it (the VBT output, the three-high
-cell, the window timing, the count targets, the replica comparator and the CI scope).
+C1 to C5 from a review of the plan as this circuit changed it (the VBT output, the three-high
+cell, the window timing, the count targets, the replica comparator and the CI scope), T1 to T9
+and V1 to V6 from a review of the first circuit and of the plan changed after it, and A1 onwards
+from a review of the rebuilt time amplifier (a charge window timed by cells, both sinks running
+from RESEN).
 
 .. list-table::
    :header-rows: 1
@@ -62,14 +65,16 @@ cell, the window timing, the count targets, the replica comparator and the CI sc
      - serious
      - Lean benches, alterparam searches, short count windows
      - CPU of each bench in the README; whole CI wall time
-     - Open: the whole converter takes about half an hour of CPU a run, so CI runs it at the
-       typical corner only and the calibration loop is a record
+     - Open: the whole converter takes RAMP_CPU CPU-minutes a run, so CI runs it at the typical
+       corner only. The calibration loop runs in CI as a model (T8)
    * - R8
      - Bias settling too slow for four cycles
      - serious
      - Range switches diode width at fixed current, 8-cycle wait
      - ``cal`` bench prints ``bias_settling_pct`` at each count window
-     - Built as a record outside CI (``make cal``): the closed loop takes over 30 CPU-minutes
+     - Built as a record outside CI (``make cal``): the closed loop on transistors takes about
+       100 CPU-minutes (fine) and two CPU-hours (coarse) by a partial run's rate, and has not
+       been run in full
    * - R9
      - COARSE switches the analog before the logic knows
      - serious
@@ -147,3 +152,116 @@ cell, the window timing, the count targets, the replica comparator and the CI sc
      - As C2 (timed D keeps equal precharge and the old swing)
      - ``ta`` at slow, residues 0 to 5 Td
      - Open, listed with the amplifier
+   * - T1
+     - The time amplifier does not amplify: fine residues of 4.5 to 6.2 Td gave 19.8 to 21.5 Td
+       (slope -0.73), a zero residue none, the coarse range none (series FIRED switch, main
+       discharge waiting for its own comparator, mirrors out of saturation, drooping sink bias)
+     - serious
+     - Steering pairs above the capacitor, equal precharge of main and replica, both sinks
+       started together, D timed by matched gated cells, each discharge held after its trip,
+       mirrors saturated at 1.08 V, a stiff sink bias
+     - ``ta`` bench, residues 0 to 4.5 Td reaching the amplifier, both ranges, every corner
+     - Rebuilt: steering pairs, both sinks from RESEN to their own trip, held capacitors, a
+       charge window closed three cells after the tap fires (``ta`` bench, schematic: gain 2.16
+       at tt fine, 2.20 fast, 1.98 slow; 0.90 at tt coarse, where the comparators on the
+       quarter current trip 2.5 ns after RESEN). Open, listed
+   * - T2
+     - No operating point at the slow corner: each comparator closes a loop around a floating
+       capacitor
+     - serious
+     - Each discharge held after its trip until the next reset
+     - ``trim`` and ``ta`` benches at the slow corner
+     - STATUS_T2
+   * - T3
+     - gear at reltol 1e-4 moves intervals by 4 ps (0.8 LSB) against reltol 1e-5
+     - serious
+     - Options chosen by an interval error of at most 1 ps against trap at reltol 1e-5
+     - ``make accuracy`` writes doc/accuracy.md
+     - Built (``make accuracy``, doc/accuracy.md). gear at 1e-4 gives intervals 2.8 ps off the
+       reference; gear at 3e-5 with KLU is within 1 ps at 1.4 times the CPU. The sign-off still
+       runs gear at 1e-4 with KLU, because the tighter setting does not fit CI's time yet. Open,
+       listed
+   * - T4
+     - A whole-converter run costs 35 CPU-minutes
+     - serious
+     - Fewer devices, no idle cycles beyond the logic's, KLU, a search that keeps its operating
+       point
+     - CPU of each bench in the README; a converter run at most 12 CPU-minutes
+     - STATUS_T4
+   * - T5
+     - The fine cell is slow (61 ps fully on at slow) and the trim span narrow (1.62)
+     - serious
+     - Cell sized for speed, DAC span about 3.4, range ratio from measurement
+     - ``line`` at three corners and codes 0, 16, 31; ``trim`` at three corners
+     - Cell resized (5 attempts in doc/failures.md, kept 4/16/16 um, 54.9 ps fully on at slow);
+       DAC span 3.38 at 7.7 % a code. The fine range needs more than code 31 at slow and less
+       than code 0 at fast. Open, listed
+   * - T6
+     - The ta bench never gave the amplifier a residue below 4.5 Td
+     - serious
+     - Stimulus that stops the line at positions giving residues from 0 to 4.5 Td
+     - The ``ta`` bench's printed residues
+     - The bench times the taps from the line's own enable and corrects the stop positions by a
+       short run. Residues below about 2.7 Td (fine) cannot reach the amplifier, because the
+       select path and the RESEN gate add about 110 ps. Open, listed with the offset rows
+   * - T7
+     - The count targets carried the ring-to-line ratio measured at tt
+     - serious
+     - Nominal count 111 and a threshold of 114 in the controller and in the trim search
+     - ``ring_against_line`` at every corner
+     - Ratio removed; the controller and the trim search keep a bit while the count is at most 114.
+       The ring runs 8.3 % (tt) and 11.6 % (fast) slower than the line in the fine range. Open,
+       listed
+   * - T8
+     - The calibration bench had left CI
+     - serious
+     - ``cal`` bench in CI at slow and fast, or the controller against the swept ring as a model
+     - cal rows in CI
+     - STATUS_T8
+   * - T9
+     - A three-high cell's delay depends on when it last saw current (160 to 62 ps at tt on the
+       coarse current)
+     - serious
+     - Inner nodes small against the load, or set to one level before every edge
+     - ``line`` row ``line_memory``, cells fired 0.3 to 5 ns after enable, within 1 %
+     - STATUS_T9
+   * - V1
+     - The fine LSB cannot be met at the slow corner (45.8 ps fully on gives 5.73 ps)
+     - serious
+     - Three recorded attempts on the best calibratable cell, then one bounded exploration
+     - ``lsb_fine`` at slow; doc/failures.md
+     - Five fine-cell attempts recorded (doc/failures.md); the kept cell is 59.8 ps at code 31 at
+       slow. The bounded exploration of a skewed cell with a pulse ring is not run yet. Open,
+       listed
+   * - V2
+     - A span of 3 leaves no spare codes
+     - serious
+     - Span about 3.4 (0.077 a code)
+     - ``trim`` codes at every corner
+     - Span 3.38 built; neither range has two spare codes at each end (slow to fast needs about 3.3
+       in current). Open, listed
+   * - V3
+     - Keeping a bit at or below 111 always lands slow, by up to a step
+     - serious
+     - Threshold of 114, half a low-code step above the nominal count
+     - ``cal_error``; the trim search uses the same rule
+     - Fixed in the controller and the trim search; the logic test checks every trial against the
+       rule and fails with a threshold of 111
+   * - V4
+     - A converter run would first calibrate for 280 cycles
+     - serious
+     - Preload path (CAL_BYPASS with TRIM_IN) from the bench's own short search
+     - ``ramp`` bench CPU
+     - Built: the ramp loads its own search's code through CAL_BYPASS and TRIM_IN
+   * - V5
+     - The CI budget misses the 30-minute aim
+     - serious
+     - Closed loop at slow and fast only, model in the fine range only, 210 CPU-minutes in all
+     - Whole CI's CPU and wall time in the README
+     - STATUS_V5
+   * - V6
+     - Counting Q1 rising and adding the raw change of Q1 Q0 reads 114 for 110 cycles
+     - minor
+     - Count the 11 to 00 wrap
+     - Logic test of the count
+     - Fixed in the logic; covered by the logic test of the count

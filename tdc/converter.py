@@ -118,7 +118,7 @@ print supply
 
 def convert(corner, code, cycles):
     """Codes and VALID bits for each cycle, and the average analog supply current."""
-    log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]), timeout=5400)
+    log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]), timeout=10000)
     names = ["v(clk)", "v(valid)"] + CODE_BITS + ["i(vdd)"]
     wave = waveform(corner, "converter", names)
 

@@ -21,7 +21,7 @@ def figures(log):
 def table(corner, values):
     lines = [f"Six converter cycles at {corner} (schematic, trim code 16, `make accuracy`). The reference is "
              f"`{REFERENCE}`, which took {float(values['reference_cpu_s']):.0f} s of analysis time "
-             f"and gave {values['reference_edges']} edges on the front-end pulse and the three stage outputs.",
+             f"and gave {values['reference_edges']} edges in all on the front-end pulse and the three stage outputs.",
              "", "| Options | Largest edge error (ps) | Largest interval error (ps) | Analysis time (s) | Interval within 1 ps |",
              "|---|---|---|---|---|"]
     for name, options in CANDIDATES.items():
@@ -41,7 +41,8 @@ def main():
     text = ["<!-- written by tools/accuracy_table.py from the runs of make accuracy; do not edit by hand -->", "",
             "# Simulation accuracy", ""]
     for log in logs:
-        text += table(log.parent.name.replace("_", " ", 1), figures(log)) + [""]
+        corner, _, coarse = log.parent.name.partition("_coarse_")
+        text += table(f"{corner}, coarse={float(coarse):g}", figures(log)) + [""]
     (ROOT / "doc" / "accuracy.md").write_text("\n".join(text))
 
 

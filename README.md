@@ -107,10 +107,18 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 | tdc_core | spice/tdc_core.sp | the analog top that wires the five cells (included by the benches) |
 
 The gated cell (`tdc_cell`) is one current-starved inverter whose enable switch sits between
-the inverter device and the starve device, so the starve gates stay on VBN and VBP. The closing
-cell (`tdc_close`) shares its starve devices between a line front and a ring front. The time
-amplifier (`tdc_ta`, `tdc_comp`) takes its current from VBT, a mirror of the trimmed sum that is
-divided by four in the coarse range.
+the inverter device and the starve device, so the starve gates stay on VBN and VBP. Each switch
+has two half-width dummies that return its channel charge, and weak clamps set the inner node
+during the reset, so a cell's delay does not depend on how long ago the line was enabled. The
+closing cell (`tdc_close`) shares its starve devices between a line front and a ring front.
+
+The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a mirror of the trimmed
+sum that is divided by four in the coarse range. Its main and replica capacitors rest on a
+precharge level until RESEN. From RESEN each is discharged by one sink unit until its own
+comparator trips, and the main one also takes two source units during a charge window that
+closes three always-enabled cells after the selected tap fires. The output runs from the
+replica's trip to the main one's, which is twice the window, so both comparator delays cancel.
+A tripped capacitor is clamped until the next conversion, so the stage has one operating point.
 
 ## Where this circuit departs from the plan
 
@@ -121,8 +129,13 @@ divided by four in the coarse range.
   gates stay on VBN and VBP and no gating charge is drawn from the bias.
 - The reset pulse starts one delay gate after the phase rises, so START is accepted from
   1.5 ns after CLK rises, and t_dec is about 1 ns so the next stage's window is open first.
-- The controller's count targets are 104 (fine) and 122 (coarse), aimed at the ratio of ring
-  to line cell delay measured at the typical corner, not at 18 nominal cell delays.
+- The amplifier's fixed part D is made by extending the charge window by three cells, not by
+  holding the main discharge, and both discharges start at RESEN. This needs half the cells
+  and ends a coarse output about 0.5 ns earlier. The change was reviewed (doc/design_review.rst,
+  rows A1 onwards).
+- CI judges calibration with the controller's RTL in Verilator against the ring periods swept on
+  transistors at the corner, a model of the closed loop, because the closed loop on transistors
+  takes one to two CPU-hours. `make cal` runs the closed loop as a record.
 
 ## Using it
 
@@ -139,4 +152,6 @@ what CI runs):
 
     make check
 
-`make cal` runs the calibration bench, which is too long for CI.
+`make cal` runs the closed calibration loop on transistors at the slow and fast corners, which
+is too long for CI. `make accuracy` compares the simulation options on six converter cycles
+against trap at reltol 1e-5 and writes doc/accuracy.md.
