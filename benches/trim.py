@@ -2,13 +2,13 @@
 
 from tdc.bench import corner_from_env, cpu_seconds, entry
 from tdc.search import print_figures
-from tdc.trim import RING_STAGES, search, timing
+from tdc.trim import RING_STAGES, search, slowest_period, timing
 
 
 def main():
     corner = corner_from_env()
-    code, _ = search(corner)
-    half_period, cell = timing(corner, code)
+    code, log = search(corner)
+    half_period, cell = timing(corner, code, slowest_period(corner, log))
     ring_cell = half_period / RING_STAGES
     print_figures({
         "cpu_s": cpu_seconds(),

@@ -171,7 +171,9 @@ from RESEN).
      - serious
      - Each discharge held after its trip until the next reset
      - ``trim`` and ``ta`` benches at the slow corner
-     - STATUS_T2
+     - Fixed: each capacitor is held after its comparator trips, and the ``ta`` and ``trim``
+       benches run at the slow corner (the trim bench's windows are now sized from the search's
+       slowest ring)
    * - T3
      - gear at reltol 1e-4 moves intervals by 4 ps (0.8 LSB) against reltol 1e-5
      - serious
@@ -224,7 +226,10 @@ from RESEN).
      - serious
      - Inner nodes small against the load, or set to one level before every edge
      - ``line`` row ``line_memory``, cells fired 0.3 to 5 ns after enable, within 1 %
-     - STATUS_T9
+     - Switch dummies and inner-node clamps: the ``line`` row ``line_memory`` is met in the fine
+       range and at tt and slow coarse (0.55 % at tt coarse), and misses at fast coarse (1.44 %).
+       The ring, which fires before its inner nodes settle, still runs 31 % (tt) to 67 % (fast)
+       ahead of the line in the coarse range. Open, listed
    * - V1
      - The fine LSB cannot be met at the slow corner (45.8 ps fully on gives 5.73 ps)
      - serious
@@ -265,3 +270,45 @@ from RESEN).
      - Count the 11 to 00 wrap
      - Logic test of the count
      - Fixed in the logic; covered by the logic test of the count
+   * - A1
+     - The charge window opens on RESEN but closes through the selector, the DONE gate and the
+       switch driver, so 2 t_fix (at least 84 ps a gate at slow) adds 4.2 cells (fine, slow) to
+       1.9 (fine, fast) of offset. At fine slow an input of 2 cells gives code 4, not 16, and the
+       ramp deviates by 6.6 LSB
+     - serious
+     - Send the opening edge through a copy of the closing path (dummy select, the same AND gate
+       and driver), with RESEN from the enable that restarts the line
+     - ``ta`` at slow, tt and fast, both ranges, residues 0 to 4.5 Td; ``ramp`` at fine slow
+     - Open, listed
+   * - A2
+     - The gain is a PMOS-to-NMOS current ratio and the PMOS source has no cascode: 16/2 um
+       units give 1.968 at slow and 2.014 at fast, 4/1 um units 1.87 at slow
+     - serious
+     - Cascoded PMOS mirror whose diode leg copies the output's operating point, capacitor
+       swing kept inside the switch's saturation at slow
+     - DC check of the source against the sink over the capacitor's swing; ``ta`` gain at every
+       corner
+     - Open, listed
+   * - A3
+     - The replica step is a fixed voltage and the comparator delay scales as 1/I, so at coarse
+       fast a 4.5 Td residue ends stage 2's input at about 10.7 ns, after its window closes
+     - serious
+     - Switch the capacitor with RANGE so that the volts a Td stay equal; comparator bias not
+       scaled with the range; comparator delay, step and t_fix as rows of the timing table
+     - ``ta`` in the coarse range at slow and fast with a 4.5 Td residue: OUT falls 0.3 ns before
+       the next window closes
+     - Open, listed (the coarse amplifier already misses at tt)
+   * - A4
+     - One NMOS and one PMOS pair set the gain, and 16/2 um units give 1.44 % gain sigma
+     - serious
+     - NMOS units of at least 500 um2, sinks switched on their drain side
+     - ``ta_mismatch`` with 30 fixed-seed samples on the extracted stage
+     - Open, listed with ta_mismatch
+   * - A5
+     - The two comparators' offsets add: 4.5 mV sigma main minus replica is 0.6 cell at coarse
+       fast
+     - minor
+     - One comparator switched from the replica to the main capacitor, or auto-zero, or larger
+       input devices
+     - Mismatch run of ``ta`` at coarse fast: offset within 0.5 cell
+     - Open, listed

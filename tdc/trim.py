@@ -78,13 +78,25 @@ def search(corner):
     return int(code), log
 
 
-def timing_deck(corner, code):
-    """Ring period and line delay of stage 1 at one code."""
-    period = 2 * RING_STAGES * corner.td_nominal
+def slowest_period(corner, log):
+    """The longest ring period among the search's trials, from their counts."""
+    counts = [measured(log, f"trial_{bit}_count") for bit in range(5)]
+    if min(counts) < 1:
+        raise BenchError(f"a trial counted {min(counts)} ring periods")
+    return COUNT_WINDOW[corner.coarse] / min(counts)
+
+
+def timing_deck(corner, code, slowest):
+    """Ring period and line delay of stage 1 at one code.
+
+    Both windows are sized from the slowest ring period of the search, because the line at the
+    slow corner or at a low code runs far beyond the nominal cell."""
+    period = max(2 * RING_STAGES * corner.td_nominal, 1.3 * slowest)
     settle = 1e-9 + period
     ring_stop = settle + 3.2 * period
     values = " ".join(f"b{bit}={value}" for bit, value in enumerate(bits(code)))
-    line_stop = 1.5e-9 + 20 * corner.td_nominal + 1e-9
+    cell = max(3 * corner.td_nominal, 1.5 * slowest / (2 * RING_STAGES))
+    line_stop = 1.5e-9 + 14 * cell + 1e-9
     return f"""
 .param {values} ring=1
 {bias_lines(corner)}
@@ -112,6 +124,6 @@ echo "line_cell_delay = $&cell"
 """
 
 
-def timing(corner, code):
-    log = run(corner, "trim_timing", deck("Ring and line of stage 1", corner, timing_deck(corner, code)))
+def timing(corner, code, slowest):
+    log = run(corner, "trim_timing", deck("Ring and line of stage 1", corner, timing_deck(corner, code, slowest)))
     return measured(log, "ring_half_period"), measured(log, "line_cell_delay")

@@ -293,3 +293,12 @@ block bench (benches/ta_block.sp) at tt, fine range, schematic, unless named oth
 - At the slow corner in the coarse range the untrimmed line (mid code) runs about 290 ps a cell
   and its head takes 1.9 ns, so a pulse launched 1.5 ns into the window reaches only tap 3
   before the window closes and the ta bench cannot place its stops there.
+
+## Trim timing windows sized for the nominal cell
+
+The trim bench's ring and line runs were sized from 40 ps and 160 ps cells. At the slow corner
+the ring counted 65 to 69 periods in the fine window (66 ps a stage), and at the fast corner in
+the coarse range the line ran at 370 ps a cell, so neither run reached its last edge and ngspice
+stopped on a failed measure (whole sign-off of this circuit, interrupted run). Both windows are
+now sized from the slowest ring period among the search's trials. The slow fine run then gave
+7.44 ps and a ring 7.7 % slower than the line (schematic).
