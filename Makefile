@@ -17,9 +17,12 @@ run: cosim
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side, so the stage's short runs overlap the converter's.
 signoff: cosim
-	signoff run signoff/tdc.toml
-	signoff run signoff/tdc_stage.toml
+	signoff run signoff/tdc_stage.toml > build/signoff_tdc_stage.log 2>&1 & stage=$$!; \
+	signoff run signoff/tdc.toml; converter=$$?; \
+	wait $$stage; staged=$$?; cat build/signoff_tdc_stage.log; \
+	test $$converter -eq 0 && test $$staged -eq 0
 
 # What CI runs: the tests, sign-off on every configuration, then the open items
 check: test signoff

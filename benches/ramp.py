@@ -2,7 +2,7 @@
 import os
 
 from tdc.bench import BenchError, corner_from_env, cpu_seconds, entry
-from tdc.converter import START_AT, convert
+from tdc.converter import START_AT, convert_parts
 from tdc.ramp import end_case_errors, ramp_figures
 from tdc.search import print_figures
 from tdc.trim import search
@@ -10,6 +10,7 @@ from tdc.trim import search
 STEPS = 16
 END_CASES = ["zero", "full_scale", "start_only", "stop_first", "no_edges"]
 END_EXPECTED = [0, 63, 63, 0, 0]
+PARTS = 3
 
 
 def stimulus(corner):
@@ -24,14 +25,15 @@ def stimulus(corner):
 def main():
     corner = corner_from_env()
 
-    # A whole-converter run takes about half an hour of CPU, so CI runs the typical corner at
-    # 100 MS/s only. make ramp-corners sets TDC_RAMP_ALL and records the others.
+    # A whole-converter run takes over an hour of CPU, so CI runs the typical corner at
+    # 100 MS/s only, in three parts side by side. make ramp-corners sets TDC_RAMP_ALL and
+    # records the others.
     if (corner.name != "tt" or corner.msps != 100) and not os.environ.get("TDC_RAMP_ALL"):
         raise BenchError(f"not run in CI at {corner.name}, {corner.msps:g} MS/s: "
                          "whole-converter runs are limited to the typical corner (make ramp-corners)")
     code, _ = search(corner)
     intervals, cycles = stimulus(corner)
-    codes, valids, supply = convert(corner, code, cycles)
+    codes, valids, supply = convert_parts(corner, code, cycles, PARTS)
 
     ramp = ramp_figures(intervals, codes[:STEPS], corner.lsb)
     ends = codes[STEPS:]

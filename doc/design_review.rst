@@ -219,7 +219,10 @@ from RESEN).
      - serious
      - ``cal`` bench in CI at slow and fast, or the controller against the swept ring as a model
      - cal rows in CI
-     - STATUS_T8
+     - Back in CI as a model: the controller's RTL in Verilator against the ring periods swept on
+       transistors in the same run. ``cal_error`` 0 and ``cal_steps`` 5 at slow and fast in both
+       ranges (schematic). A run takes 7 to 26 CPU-minutes (slow coarse), over the 15-minute
+       budget. The closed loop on transistors is the record ``make cal``, not run in full
    * - T9
      - A three-high cell's delay depends on when it last saw current (160 to 62 ps at tt on the
        coarse current)

@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 from tdc.bench import ROOT, BenchError, deck, measured, run, waveform
 from tdc.waveform import Waveform, sample_bus
 
@@ -102,25 +104,25 @@ xcore vdd 0 clk startb stopb iref range trim0 trim1 trim2 trim3 trim4 ring gate
 """
 
 
-def body(corner, code, cycles):
+def body(corner, code, cycles, name="converter"):
     return circuit(corner, code, cycles) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
 tran 50p {length(corner, cycles):.5e} uic
-wrdata converter.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
+wrdata {name}.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
 print supply
 .endc
 """
 
 
-def convert(corner, code, cycles):
+def convert(corner, code, cycles, name="converter"):
     """Codes and VALID bits for each cycle, and the average analog supply current."""
-    log = run(corner, "converter", deck("Whole converter", corner, body(corner, code, cycles), ["spice/tdc_core.sp"]), timeout=10000)
+    log = run(corner, name, deck("Whole converter", corner, body(corner, code, cycles, name), ["spice/tdc_core.sp"]), timeout=10000)
     names = ["v(clk)", "v(valid)"] + CODE_BITS + ["i(vdd)"]
-    wave = waveform(corner, "converter", names)
+    wave = waveform(corner, name, names)
 
     # Sample only the edges that carry the converted cycles; before reset the logic's outputs
     # are unknown and the bridges hold them at mid-rail.
@@ -134,3 +136,20 @@ def convert(corner, code, cycles):
     if len(picked) != len(cycles):
         raise BenchError(f"{len(picked)} codes for {len(cycles)} cycles")
     return list(picked), list(flags), -measured(log, "supply")
+
+
+def convert_parts(corner, code, cycles, parts, convert_part=convert):
+    """The cycles split into consecutive parts, each converted by its own transient side by side.
+
+    Each part starts from reset like a whole run, so the parts cost their warm-up cycles again
+    but end in a fraction of the wall time."""
+    if parts < 1 or not cycles:
+        raise BenchError(f"cannot split {len(cycles)} cycles into {parts} parts")
+    size = -(-len(cycles) // parts)
+    pieces = [cycles[start:start + size] for start in range(0, len(cycles), size)]
+    with ThreadPoolExecutor(len(pieces)) as pool:
+        done = list(pool.map(lambda index: convert_part(corner, code, pieces[index], f"converter_{index}"), range(len(pieces))))
+    codes = [value for result in done for value in result[0]]
+    valids = [value for result in done for value in result[1]]
+    supply = sum(result[2] * len(piece) for result, piece in zip(done, pieces)) / len(cycles)
+    return codes, valids, supply

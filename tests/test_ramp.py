@@ -101,3 +101,40 @@ def test_worst_refuses():
         worst([])
     with pytest.raises(FigureError):
         worst([0.1, math.nan])
+
+
+# CONVERTER PARTS
+
+def test_parts_keep_order_and_weight_supply():
+    from tdc.converter import convert_parts
+
+    def fake(corner, code, cycles, name):
+        offset = int(name.split("_")[1]) * 100
+        return [offset + k for k in range(len(cycles))], [1] * len(cycles), 1e-3 * (1 + offset / 100)
+
+    cycles = list(range(7))
+    codes, valids, supply = convert_parts(None, 5, cycles, 3, fake)
+    assert codes == [0, 1, 2, 100, 101, 102, 200]
+    assert valids == [1] * 7
+    assert supply == pytest.approx((3 * 1e-3 + 3 * 2e-3 + 1 * 3e-3) / 7)
+
+
+def test_parts_fail_when_a_part_fails():
+    from tdc.bench import BenchError
+    from tdc.converter import convert_parts
+
+    def fake(corner, code, cycles, name):
+        if name.endswith("_1"):
+            raise BenchError("ngspice failed")
+        return [0] * len(cycles), [1] * len(cycles), 1e-3
+
+    with pytest.raises(BenchError):
+        convert_parts(None, 5, list(range(6)), 3, fake)
+
+
+def test_parts_reject_empty_input():
+    from tdc.bench import BenchError
+    from tdc.converter import convert_parts
+
+    with pytest.raises(BenchError):
+        convert_parts(None, 5, [], 3)
