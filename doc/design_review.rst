@@ -65,7 +65,7 @@ from RESEN).
      - serious
      - Lean benches, alterparam searches, short count windows
      - CPU of each bench in the README; whole CI wall time
-     - Open: the whole converter takes RAMP_CPU CPU-minutes a run, so CI runs it at the typical
+     - Open: the whole converter takes over an hour of CPU a run, so CI runs it at the typical
        corner only. The calibration loop runs in CI as a model (T8)
    * - R8
      - Bias settling too slow for four cycles
@@ -189,7 +189,11 @@ from RESEN).
      - Fewer devices, no idle cycles beyond the logic's, KLU, a search that keeps its operating
        point
      - CPU of each bench in the README; a converter run at most 12 CPU-minutes
-     - STATUS_T4
+     - KLU adopted (10 % less CPU on six converter cycles). The rebuilt amplifier has 125 devices,
+       about as many as before, and the gated cell grew from 10 to 24 devices for its dummies and
+       clamps, so a whole-converter run now takes over an hour of CPU. The ramp bench runs its
+       conversions in three transients side by side to bound the wall time. Open, listed
+       (``converter_cpu``)
    * - T5
      - The fine cell is slow (61 ps fully on at slow) and the trim span narrow (1.62)
      - serious
@@ -220,9 +224,11 @@ from RESEN).
      - ``cal`` bench in CI at slow and fast, or the controller against the swept ring as a model
      - cal rows in CI
      - Back in CI as a model: the controller's RTL in Verilator against the ring periods swept on
-       transistors in the same run. ``cal_error`` 0 and ``cal_steps`` 5 at slow and fast in both
-       ranges (schematic). A run takes 7 to 26 CPU-minutes (slow coarse), over the 15-minute
-       budget. The closed loop on transistors is the record ``make cal``, not run in full
+       transistors in the same run. ``cal_error`` 0 and ``cal_steps`` 5 at slow in both ranges;
+       at fast fine the search ends two codes from the best (the trim step there is 2 %, not
+       7 %), and the fast coarse sweep stops on its lap check (schematic). A run takes 7 to 26
+       CPU-minutes, over the 15-minute budget. The closed loop on transistors is the record
+       ``make cal``, not run in full. Open, listed
    * - T9
      - A three-high cell's delay depends on when it last saw current (160 to 62 ps at tt on the
        coarse current)
@@ -266,7 +272,8 @@ from RESEN).
      - serious
      - Closed loop at slow and fast only, model in the fine range only, 210 CPU-minutes in all
      - Whole CI's CPU and wall time in the README
-     - STATUS_V5
+     - Open: the 30 mismatch samples of the amplifier and the two converter runs alone pass
+       210 CPU-minutes. Each bench's CPU is in the README's results table
    * - V6
      - Counting Q1 rising and adding the raw change of Q1 Q0 reads 114 for 110 cycles
      - minor

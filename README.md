@@ -21,77 +21,34 @@ d_cosim with Verilator.
 
 ## Results
 
-Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This first circuit is not
-signed off: every row that is not met stands in `signoff/pending` with its figure or reason.
-The table below is written by `tools/results_table.py` from the reports of the last whole run
-(`make signoff`, here the clean-clone CI run of commit 6a098b2). Every figure comes from the
-schematic, since no block is drawn yet.
-A row with a failed run at one corner reads "not measured" there. The logs of that run and of the
-earlier whole run of commit 5243f4b give these figures at the typical corner: LSB after trim 5.00 ps (fine, code 23) and 20.4 ps
-(coarse, code 21); ring against line +6.5 % and -10.6 %; TA gain 3.22 (fine) and 0.00
-(coarse); line cell 61.2 ps at slow code 31 and 31.1 ps at fast code 0. At the slow corner the
-stage's operating point does not converge, so trim and ta fail there.
+Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
+off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-The clean-clone CI run of commit 6a098b2 ran the whole converter at tt in the fine range
-(schematic, 35 CPU-minutes): codes 23, 39 and 55 only, so stage 1 decides at the right points
-but the residue chain returns a constant. Code gain 0.77 (0.48 in the coarse range, function_typical missed), largest
-distance from the line 9.1 LSB, no falling step, 5 end cases wrong, supply power 1.56 mW.
+No whole sign-off run of this circuit has finished yet. The clean-clone CI run of commit
+c4d2f0d (schematic) ran every bench except the two whole-converter runs, which were still
+running after 95 minutes when the run was stopped, so the generated table below is empty until
+`make signoff` finishes once. The figures of that run, and of `signoff sim` runs of the trim and
+cal benches at the slow corner on the same circuit, are these (schematic, every one):
+
+| Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
+|---|---|---|---|---|---|---|
+| LSB after trim (ps) | 7.44 | 4.86 | 4.34 | 21.8 | 24.9 | 30.2 |
+| trim code | 31 | 31 | 2 | 31 | 0 | 0 |
+| ring against line (%) | +7.7 | +8.2 | +11.4 | +17.8 | -30.7 | -66.5 |
+| TA gain | 1.984 | 1.995 | 2.023 | no stops placed | 1.308 | 1.920 |
+| TA offset after the head (cells) | +1.20 | +0.08 | -0.97 | | -8.17 | -7.71 |
+| line Td at codes 0 / 16 / 31 (ps) | 72.5 / 62.8 / 59.8 | 48.2 / 41.4 / 39.2 | 36.2 / 30.8 / 29.0 | 338 / 219 / 174 | 198 / 129 / 105 | 226 / 113 / 85 |
+| line memory (%) | 0.03 | 0.02 | 0.006 | 0.30 | 0.55 | 1.44 |
+| calibrated code error (model) | 0 | | 2 | 0 | | sweep stopped |
+
+The amplifier's gain sigma over mean is 1.90 % over 30 fixed-seed samples at tt fine. The
+simulation options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
 
-### tdc
-
-From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 |  | ps |  |  |  | not measured |
-| Coarse-range LSB after trim | at least 18.4, at most 21.6 |  | ps |  |  |  | not measured |
-| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
-| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.27739 |  | tt coarse=0, sigma/mean of 30 samples | 0.27739 | 0.27739 | missed on the schematic |
-| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.48254 |  | tt coarse=1 | 0.48254 | 0.76516 | missed on the schematic |
-| Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
-| Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
-| Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
-| Supply power at 100 MS/s, fine range | at most 2 | 1.5581 | mW | tt coarse=0 | 1.5581 | 1.5581 | met on the schematic |
-| Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
-| Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
-| Calibrated code against the best code of a full sweep | at most 1 |  |  |  |  |  | not measured |
-| Search steps from reset to a held code | at least 5, at most 5 |  |  |  |  |  | not measured |
-| DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
-| INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
-| Single-shot noise, fine range, .noise estimate in the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Output bits unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 |  | % |  |  |  | not measured |
-| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 |  |  |  |  |  | not measured |
-| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 |  |  |  |  |  | not measured |
-| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 |  |  |  |  |  | not measured |
-| Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
-| Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 61.21 | ps | slow coarse=0 | 61.21 | 61.21 | missed on the schematic |
-| Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 31.074 | ps | fast coarse=0 | 31.074 | 31.074 | missed on the schematic |
-
-| Bench | CPU of its longest run (s) | CPU of all its runs (s) |
-|---|---|---|
-| ramp | 2380 | 4482 |
-| ta | 117 | 1431 |
-| trim | 157 | 462 |
-
-### tdc_stage
-
-From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherwise).
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Time-amplifier gain of the drawn stage, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
-
-| Bench | CPU of its longest run (s) | CPU of all its runs (s) |
-|---|---|---|
-| ta | 154 | 603 |
+No whole run of this circuit has finished; `python3 tools/results_table.py` writes the table here
+after `make signoff`.
 
 <!-- results end -->
 

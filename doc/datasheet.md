@@ -33,6 +33,10 @@ switches range and code at a cycle boundary, and VALID stays low for the samples
 
 ## Status
 
-This first circuit meets its cell delay and LSB only at the typical corner of the fine range.
-The time amplifier does not reach its gain yet, so the whole converter does not meet the
-specification's ramp figures. The open items are listed in signoff/pending.
+This circuit is not signed off. The time amplifier meets its gain in the fine range at every
+corner, but not in the coarse range, where its comparators on the quarter current are too slow.
+The fine LSB after trim is met at the typical corner only, and the coarse ring runs well ahead
+of the line, so the coarse LSB misses everywhere. Calibration meets its rows at the slow corner
+on the controller model, and misses at the fast corner by two codes. The open items, each with
+its figure, are in signoff/pending, and the measured table with the run that made each figure is
+in the README.

@@ -302,3 +302,21 @@ the coarse range the line ran at 370 ps a cell, so neither run reached its last 
 stopped on a failed measure (whole sign-off of this circuit, interrupted run). Both windows are
 now sized from the slowest ring period among the search's trials. The slow fine run then gave
 7.44 ps and a ring 7.7 % slower than the line (schematic).
+
+## The count threshold lands two codes fast at the fast corner
+
+The controller keeps a bit while the count is at most 114, half a step above 111 for a 7 % step.
+At the fast corner in the fine range the ring's period moves only 2 % a code near code 0 (725.0,
+710.4 and 697.7 ps at codes 0, 1 and 2; cal bench of the interrupted clean-clone run of commit
+c4d2f0d, schematic), because the fine cell's delay hardly follows its starve current there. The
+threshold is then two codes away from the target, and the search ends on code 2 where the best
+code is 0 (cal_error 2). The cause is the cell, whose delay must follow the current at every
+corner (review C1); the threshold stays as the plan gives it.
+
+## The coarse calibration sweep at the fast corner
+
+The cal bench's coarse sweep steps the code in a running ring and checks that each code's last
+lap starts at least 0.2 laps after the step. At the fast corner the coarse ring runs at 67 %
+above the line's rate, its laps are short against the fixed settling time, and the check stopped
+the run (last lap 0.16 laps in; same run). The sweep must size its laps from the ring's own
+period. The row stays open.
