@@ -20,7 +20,7 @@ XNX VON VBT VSS VSS sg13_lv_nmos w=1u l=1u                 ; one VBT unit
 XMY VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=4u               ; VNC = Vt + 0.35 V at the fine current
 XPY VNC PG VDD VDD sg13_lv_pmos w=9u l={lpu} ng=3          ; quarter unit
 XCON VON VSS cap_cmim w=36u l=36u                          ; absorbs the switch gate charge
-XCNC VNC VSS cap_cmim w=14u l=14u
+XCNC VNC VSS cap_cmim w=14u l=14u                            ; holds the cascode bias
 
 * CHARGE
 * GA steers the current from dump to the capacitor. Both switches are saturated on VON, so
@@ -38,9 +38,9 @@ XNC ZM VNC YM VSS sg13_lv_nmos w={wsn} l={lsn}             ; static cascode hold
 XNW CAP HM ZM VSS sg13_lv_nmos w=1u l=0.13u                ; to the capacitor
 XNWD VDD HMB ZM VSS sg13_lv_nmos w=1u l=0.13u              ; dump keeps the sink running
 XNSR YR NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4       ; replica sink
-XNCR ZR VNC YR VSS sg13_lv_nmos w={wsn} l={lsn}
-XNWR CAPR HR ZR VSS sg13_lv_nmos w=1u l=0.13u
-XNWDR VDD HRB ZR VSS sg13_lv_nmos w=1u l=0.13u
+XNCR ZR VNC YR VSS sg13_lv_nmos w={wsn} l={lsn}              ; replica, as the main cascode
+XNWR CAPR HR ZR VSS sg13_lv_nmos w=1u l=0.13u                ; replica, as the main switch
+XNWDR VDD HRB ZR VSS sg13_lv_nmos w=1u l=0.13u               ; replica, as the main dump
 XSXR CAPR VDD VDD VDD sg13_lv_pmos w={wsp} l={lsp}         ; off copy of the main's charge switch
 
 * CAPACITORS AND PRECHARGE
@@ -49,11 +49,11 @@ XCR CAPR VSS cap_cmim w={cmim} l={cmim}                    ; replica, same
 * Both capacitors sit on VP while RESEN is low and on VSS once their comparator has tripped,
 * so each has one defined state at rest.
 XRM CAP RESENB VP VSS sg13_lv_nmos w=2u l=0.13u            ; the whole window to settle
-XRR CAPR RESENB VP VSS sg13_lv_nmos w=2u l=0.13u
+XRR CAPR RESENB VP VSS sg13_lv_nmos w=2u l=0.13u             ; replica, as the main precharge
 XRMP CAP RB VP VDD sg13_lv_pmos w=2u l=0.13u               ; PMOS half takes back most of the NMOS charge
-XRRP CAPR RB VP VDD sg13_lv_pmos w=2u l=0.13u
+XRRP CAPR RB VP VDD sg13_lv_pmos w=2u l=0.13u                ; replica, as the main PMOS half
 XKM CAP TRIPM VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; holds a tripped capacitor
-XKR CAPR TRIPR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XKR CAPR TRIPR VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; replica, as the main clamp
 
 * LEVELS
 * VP - VTH is the common step, about 3 Td of discharge.
@@ -61,52 +61,52 @@ XR1 VDD VP VSS rhigh w=1u l=34.3u                          ; VP near 0.405 VDD
 XR2 VP VTH VSS rhigh w=1u l=2.6u                           ; step, 54 mV at 1.2 V
 XR3 VTH VSS VSS rhigh w=1u l=20.7u                         ; VTH near 0.36 VDD
 XCVP VP VSS cap_cmim w=20u l=20u                           ; about 0.6 pF against the precharge
-XCTH VTH VSS cap_cmim w=20u l=20u
+XCTH VTH VSS cap_cmim w=20u l=20u                            ; holds the threshold against two comparators' kick
 
 * COMPARATORS
-XCM VDD VSS CAP VTH PG RESENB ABOVEM tdc_comp
-XCR2 VDD VSS CAPR VTH PG RESENB ABOVER tdc_comp
-XTM TRIPM ABOVEM VDD VSS sg13g2_inv_1
+XCM VDD VSS CAP VTH PG RESENB ABOVEM tdc_comp                ; main comparator
+XCR2 VDD VSS CAPR VTH PG RESENB ABOVER tdc_comp              ; replica comparator, identical
+XTM TRIPM ABOVEM VDD VSS sg13g2_inv_1                        ; smallest, one gate load
 XOUT OUT ABOVER TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, main not yet
 
 * CHARGE WINDOW
 * The window opens on RESEN and closes three cells after DONE = RESEN AND FIRED, so a
 * zero residue still gives 3 Td of charge and 6 Td of output.
 XBR RB RESEN VDD VSS sg13g2_buf_2                          ; sharp and equal edges for the NAND
-XBF FB FIRED VDD VSS sg13g2_buf_2
-XRB RESENB RB VDD VSS sg13g2_inv_2
+XBF FB FIRED VDD VSS sg13g2_buf_2                            ; matches the RESEN buffer
+XRB RESENB RB VDD VSS sg13g2_inv_2                           ; drives the precharge gates
 XFL FL FB VDD VSS sg13g2_inv_2                             ; gives FB the load of RB
 XFLP FM FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; and of the GA NAND input
-XFLN FM FB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XFLN FM FB VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; FB's dummy load, as the NMOS gate on RB
 XDP1 DONEB RB VDD VDD sg13_lv_pmos w=1u l=0.13u            ; NAND with both stack orders, so
 XDP2 DONEB FB VDD VDD sg13_lv_pmos w=1u l=0.13u            ; RESEN and FIRED see one delay
-XDN1 DONEB RB DA VSS sg13_lv_nmos w=0.5u l=0.13u
-XDN2 DA FB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XDN3 DONEB FB DB VSS sg13_lv_nmos w=0.5u l=0.13u
-XDN4 DB RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN1 DONEB RB DA VSS sg13_lv_nmos w=0.5u l=0.13u             ; NAND stack, RESEN side first
+XDN2 DA FB VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; NAND stack, FIRED side second
+XDN3 DONEB FB DB VSS sg13_lv_nmos w=0.5u l=0.13u             ; NAND stack, FIRED side first
+XDN4 DB RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; NAND stack, RESEN side second
 
 * The cells stay enabled, so their inner nodes have the same history at every residue.
-XD1 VDD VSS DONEB D1 TD1 VDD VSS VSS VDD VBN VBP tdc_cell
-XD2 VDD VSS D1 D2 TD2 VDD VSS VSS VDD VBN VBP tdc_cell
-XD3 VDD VSS D2 D3 TD3 VDD VSS VSS VDD VBN VBP tdc_cell
+XD1 VDD VSS DONEB D1 TD1 VDD VSS VSS VDD VBN VBP tdc_cell    ; window cell one, as the line's
+XD2 VDD VSS D1 D2 TD2 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell two
+XD3 VDD VSS D2 D3 TD3 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell three
 
 * CHARGE SWITCH DRIVERS
 * Two gates referred to VON. GA takes RB and GAB takes RESENB, one gate later, so the
 * capacitor switch opens before the dump switch closes and T never floats.
 XGP1 GX RESENB VDD VDD sg13_lv_pmos w=2u l=0.13u           ; NOR: GAB high while charging
 XGP2 GAB D3 GX VDD sg13_lv_pmos w=2u l=0.13u               ; loads D3 like a cell input
-XGN1 GAB RESENB VON VSS sg13_lv_nmos w=1u l=0.13u
-XGN2 GAB D3 VON VSS sg13_lv_nmos w=2u l=0.13u
+XGN1 GAB RESENB VON VSS sg13_lv_nmos w=1u l=0.13u            ; pulls GAB to VON while RESEN is low
+XGN2 GAB D3 VON VSS sg13_lv_nmos w=2u l=0.13u                ; pulls GAB to VON once the window closes
 XGAP1 GA RB VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; NAND: GA low while charging
-XGAP2 GA TD3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XGAN1 GA RB GY VSS sg13_lv_nmos w=1u l=0.13u
-XGAN2 GY TD3 VON VSS sg13_lv_nmos w=1u l=0.13u
+XGAP2 GA TD3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; NAND pull-up, as XGAP1
+XGAN1 GA RB GY VSS sg13_lv_nmos w=1u l=0.13u                 ; NAND stack to VON
+XGAN2 GY TD3 VON VSS sg13_lv_nmos w=1u l=0.13u               ; NAND stack to VON
 
 * SINK SWITCH DRIVERS
 * A sink runs from RESEN to its own trip.
-XHM HM RESENB TRIPM VDD VSS sg13g2_nor2_1
-XHMI HMB HM VDD VSS sg13g2_inv_1
-XTR TRIPR ABOVER VDD VSS sg13g2_inv_1
-XHR HR RESENB TRIPR VDD VSS sg13g2_nor2_1
-XHRI HRB HR VDD VSS sg13g2_inv_1
+XHM HM RESENB TRIPM VDD VSS sg13g2_nor2_1                    ; main sink on from RESEN until its trip
+XHMI HMB HM VDD VSS sg13g2_inv_1                             ; dump side
+XTR TRIPR ABOVER VDD VSS sg13g2_inv_1                        ; smallest, one gate load
+XHR HR RESENB TRIPR VDD VSS sg13g2_nor2_1                    ; replica sink, as the main
+XHRI HRB HR VDD VSS sg13g2_inv_1                             ; dump side
 .ends tdc_ta
