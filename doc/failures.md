@@ -320,3 +320,14 @@ lap starts at least 0.2 laps after the step. At the fast corner the coarse ring 
 above the line's rate, its laps are short against the fixed settling time, and the check stopped
 the run (last lap 0.16 laps in; same run). The sweep must size its laps from the ring's own
 period. The row stays open.
+
+## Supply power after the cell rework
+
+The converter's supply power at tt in the fine range rose from 1.56 mW (first circuit) to
+4.53 mW (ramp bench, `signoff sim` of commit c4d2f0d's blocks, schematic), over the 2 mW
+limit, which the first circuit met. The gated cell's switches grew to 16 um (NMOS) and 32 um
+(PMOS) with two half-width dummies each, and every line has two x16 drivers on each enable, so
+each enable edge now switches about 0.1 pF of gate a cell. The same run gave a code gain of
+0.31 with four falling steps, because the amplifiers' fixed offsets push the residues past the
+taps (review A1). The power row is a met row, so it is not on the open list and the sign-off
+fails on it until the switch and dummy widths come down.
