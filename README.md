@@ -25,10 +25,10 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
 No whole sign-off run of this circuit has finished yet. The clean-clone CI run of commit
-c4d2f0d (schematic) ran every bench except the two whole-converter runs, which were still
-running after 95 minutes when the run was stopped, so the generated table below is empty until
-`make signoff` finishes once. The figures of that run, and of `signoff sim` runs of the trim and
-cal benches at the slow corner on the same circuit, are these (schematic, every one):
+c4d2f0d (schematic) ran every bench except the two whole-converter runs, which had not finished
+after 70 minutes when the session ended, so the generated table below is empty until
+`make signoff` finishes once. The figures of that run, and of `signoff sim` runs of the trim,
+cal and ramp benches on the same blocks, are these (schematic, every one):
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,11 @@ cal benches at the slow corner on the same circuit, are these (schematic, every 
 | calibrated code error (model) | 0 | | 2 | 0 | | sweep stopped |
 
 The amplifier's gain sigma over mean is 1.90 % over 30 fixed-seed samples at tt fine. The
-simulation options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
+whole converter at tt in the fine range (ramp bench, `signoff sim`, 103 CPU-minutes) gave a code
+gain of 0.31, 16.2 LSB from the best-fit line, four falling steps, all five end cases right and
+a supply power of 4.53 mW. The power limit of 2 mW, met by the first circuit at 1.56 mW, is
+missed, so this circuit fails the sign-off (doc/failures.md). The simulation options' interval
+error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
