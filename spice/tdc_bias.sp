@@ -9,14 +9,14 @@ XMB SUM IREF VSS VSS sg13_lv_nmos w=1u l=2u m=13   ; base current, 13 units
 * The sum is I0 (1 + code/13), a span of 3.38 from code 0 to 31.
 XMD0 D0 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=1    ; one unit, 7.7 % of the base
 XMD1 D1 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=2    ; binary weights of the unit
-XMD2 D2 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=4
-XMD3 D3 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=8
-XMD4 D4 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=16
+XMD2 D2 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=4      ; four units
+XMD3 D3 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=8      ; eight units
+XMD4 D4 IREF VSS VSS sg13_lv_nmos w=1u l=2u m=16     ; sixteen units
 XMS0 SUM TRIM0 D0 VSS sg13_lv_nmos w=0.5u l=0.13u  ; steering switches, drop well under 50 mV
 XMS1 SUM TRIM1 D1 VSS sg13_lv_nmos w=0.5u l=0.13u  ; switch width follows the bit's current
-XMS2 SUM TRIM2 D2 VSS sg13_lv_nmos w=1u l=0.13u
-XMS3 SUM TRIM3 D3 VSS sg13_lv_nmos w=2u l=0.13u
-XMS4 SUM TRIM4 D4 VSS sg13_lv_nmos w=4u l=0.13u
+XMS2 SUM TRIM2 D2 VSS sg13_lv_nmos w=1u l=0.13u      ; switch width follows the bit
+XMS3 SUM TRIM3 D3 VSS sg13_lv_nmos w=2u l=0.13u      ; switch width follows the bit
+XMS4 SUM TRIM4 D4 VSS sg13_lv_nmos w=4u l=0.13u      ; switch width follows the bit
 
 * SUM MIRROR
 * The sum reaches 44 uA, so the PMOS devices are wide enough to keep their drop near 0.75 V at 1.08 V.

@@ -24,9 +24,9 @@ XMND2 N2 ENBD N2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; dummy, half the switch
 
 * DUMMY DRIVE
 XMDN ENBD EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; follows EN, one gate delay is enough
-XMDP ENBD EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMDP ENBD EN VDD VDD sg13_lv_pmos w=1u l=0.13u       ; twice the NMOS
 XMEN END ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; follows ENB
-XMEP END ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMEP END ENB VDD VDD sg13_lv_pmos w=1u l=0.13u       ; twice the NMOS
 
 * RESET
 XMRN Y RN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2   ; rest level low; also charges the inner nodes behind a conducting inverter
@@ -38,10 +38,10 @@ XMRP Y RP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2   ; rest level high, twice the 
 * input is tied high, so its clamp fights the reset through a conducting inverter device, and
 * at a third of the reset's strength the fight held the whole line off its rest levels.
 XMKN RPX RP VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; RST on a cell resting high
-XMKP RPX RP VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMKP RPX RP VDD VDD sg13_lv_pmos w=0.45u l=0.13u     ; 1.5 times the NMOS
 XMCN N2 RPX VSS VSS sg13_lv_nmos w=0.15u l=0.3u     ; clamp, far weaker than the output reset
 XMLN RNX RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; RSTB on a cell resting low
-XMLP RNX RN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMLP RNX RN VDD VDD sg13_lv_pmos w=0.45u l=0.13u     ; 1.5 times the NMOS
 XMCP P2 RNX VDD VDD sg13_lv_pmos w=0.3u l=0.3u      ; clamp, twice the NMOS
 
 * TAP BUFFER

@@ -23,9 +23,9 @@ XMND2 N2A ENABD N2A VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; line front dummy, half 
 
 * DUMMY DRIVE
 XMDN ENABD ENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; follows ENA, as the gated cell
-XMDP ENABD ENA VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMDP ENABD ENA VDD VDD sg13_lv_pmos w=1u l=0.13u     ; twice the NMOS
 XMEN ENAD ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; follows ENAB
-XMEP ENAD ENAB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMEP ENAD ENAB VDD VDD sg13_lv_pmos w=1u l=0.13u     ; twice the NMOS
 
 * RESET
 XMRN Y RN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2   ; rest level low; also charges the inner nodes behind a conducting inverter
@@ -33,10 +33,10 @@ XMRP Y RP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2   ; rest level high, twice the 
 
 * INNER NODE RESET
 XMKN RPX RP VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; as the gated cell
-XMKP RPX RP VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMKP RPX RP VDD VDD sg13_lv_pmos w=0.45u l=0.13u     ; 1.5 times the NMOS
 XMCN N2A RPX VSS VSS sg13_lv_nmos w=0.15u l=0.3u    ; clamp, far weaker than the output reset
-XMLN RNX RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMLP RNX RN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XMLN RNX RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; as the gated cell
+XMLP RNX RN VDD VDD sg13_lv_pmos w=0.45u l=0.13u     ; 1.5 times the NMOS
 XMCP P2A RNX VDD VDD sg13_lv_pmos w=0.3u l=0.3u      ; clamp, twice the NMOS
 
 * TAP BUFFER
