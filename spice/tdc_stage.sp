@@ -14,15 +14,11 @@ XTIM VDD VSS PH RING RST RSTB WIN RESUME tdc_timing
 * The closing cell takes the head in line mode and tap 8 in ring mode.
 XRUN RUN IN WIN RESUME VDD VSS sg13g2_a21o_2         ; one gate from IN to the drivers keeps the window edge sharp
 XRUNB RUN4 RUN VDD VSS sg13g2_buf_4                  ; tapers up to the x16 drivers
-* The first cells fire a few hundred picoseconds after the enable, so the switch gates are
-* driven by two x16 drivers each: a slower edge fires them half on.
-XEN EN RUN4 VDD VSS sg13g2_buf_16           ; 15 NMOS switch gates, about 0.4 pF
-XEN2 EN RUN4 VDD VSS sg13g2_buf_16          ; second half of the drive
-XENB ENB RUN4 VDD VSS sg13g2_inv_16         ; 15 PMOS switch gates, twice the NMOS width
-XENB2 ENB RUN4 VDD VSS sg13g2_inv_16        ; second half of the drive
-XENA ENAX RING RUN VDD VSS sg13g2_nor2b_2   ; line front of the closing cell, off in ring mode
-XENAD ENA ENAX VDD VSS sg13g2_buf_4                  ; one 16 um switch, as fast as EN
-XENAB ENAB ENAX VDD VSS sg13g2_inv_4                 ; one 32 um switch
+XEN EN RUN4 VDD VSS sg13g2_buf_16                    ; 15 NMOS switch gates, about 0.25 pF
+XENB ENB RUN4 VDD VSS sg13g2_inv_16                  ; 15 PMOS switch gates, twice the NMOS width
+XENA ENAX RING RUN VDD VSS sg13g2_nor2b_2            ; line front of the closing cell, off in ring mode
+XENAD ENA ENAX VDD VSS sg13g2_buf_2                  ; one 8 um switch, as fast as EN
+XENAB ENAB ENAX VDD VSS sg13g2_inv_2                 ; one 16 um switch
 XENRB ENRB RING VDD VSS sg13g2_inv_1                 ; static in operation
 
 * HEAD
