@@ -199,9 +199,10 @@ from RESEN).
      - serious
      - Cell sized for speed, DAC span about 3.4, range ratio from measurement
      - ``line`` at three corners and codes 0, 16, 31; ``trim`` at three corners
-     - Cell resized (5 attempts in doc/failures.md, kept 4/16/16 um, 54.9 ps fully on at slow);
-       DAC span 3.38 at 7.7 % a code. The fine range needs more than code 31 at slow and less
-       than code 0 at fast. Open, listed
+     - Cell resized (5 attempts in doc/failures.md). The 4/16/16 um cell with switch dummies
+       tripled the supply power, so the cell is back to 2/8/16 um with 0.5/1 um resets (60.0 ps
+       at code 31 at slow, line bench); DAC span 3.38 at 7.7 % a code. The fine range needs more
+       than code 31 at slow and less than code 0 at fast. Open, listed
    * - T6
      - The ta bench never gave the amplifier a residue below 4.5 Td
      - serious
@@ -235,10 +236,10 @@ from RESEN).
      - serious
      - Inner nodes small against the load, or set to one level before every edge
      - ``line`` row ``line_memory``, cells fired 0.3 to 5 ns after enable, within 1 %
-     - Switch dummies and inner-node clamps: the ``line`` row ``line_memory`` is met in the fine
-       range and at tt and slow coarse (0.55 % at tt coarse), and misses at fast coarse (1.44 %).
-       The ring, which fires before its inner nodes settle, still runs 31 % (tt) to 67 % (fast)
-       ahead of the line in the coarse range. Open, listed
+     - Inner-node clamps on the side that fires next; the switch dummies were removed for the
+       supply power. ``line_memory`` is met in the fine range and misses in the coarse range
+       (1.5 % slow, 1.9 % tt, 2.9 % fast). The ring now runs 6 to 8 % (fine) and 8 to 16 %
+       (coarse) behind the line, whose cells start from clamped inner nodes. Open, listed
    * - V1
      - The fine LSB cannot be met at the slow corner (45.8 ps fully on gives 5.73 ps)
      - serious

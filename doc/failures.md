@@ -164,6 +164,13 @@ coarse ring on the line, and that stack is 37.7 ps fully on at tt, too slow for 
 No symmetric three-high cell of one size was found that serves both ranges. The kept cell
 serves the fine range; the coarse ring-against-line row stays open with this figure.
 
+With the cell of the supply-power fix below (2 / 8 / 16 um, inner-node clamps, no dummies), the
+ring runs behind the line instead: +6.0 to +7.4 % in the fine range and +8.3 % (slow), +13.5 %
+(tt) and +16.2 % (fast) in the coarse range (trim bench, schematic). The line's cells start from
+inner nodes clamped to the rail of the side that fires, so their first edge is helped by charge
+sharing, while a ring cell's inner node has drifted since its last edge. A clamp level that the
+ring also sees, or none, is the next thing to try.
+
 ### The reset pulse against the wider cell
 
 In stage 1 the rest levels were not reached within the 0.3 ns reset. A cell whose inverter
@@ -313,21 +320,57 @@ threshold is then two codes away from the target, and the search ends on code 2 
 code is 0 (cal_error 2). The cause is the cell, whose delay must follow the current at every
 corner (review C1); the threshold stays as the plan gives it.
 
+With the cell of the supply-power fix below, the fast fine search starts from code 0, whose line
+(33.4 ps) is already faster than 40 ps, so the best code and the search's code are both 0 and
+cal_error is met there (cal bench, fast, fine, schematic with the controller's RTL). The weak
+current dependence near full drive is unchanged.
+
 ## The coarse calibration sweep at the fast corner
 
 The cal bench's coarse sweep steps the code in a running ring and checks that each code's last
 lap starts at least 0.2 laps after the step. At the fast corner the coarse ring runs at 67 %
 above the line's rate, its laps are short against the fixed settling time, and the check stopped
 the run (last lap 0.16 laps in; same run). The sweep must size its laps from the ring's own
-period. The row stays open.
+period. With the cell of the supply-power fix below, the coarse ring runs behind the line and
+the fast coarse sweep completes (best code 7, cal code 7, five steps; cal bench, schematic with
+the controller's RTL), so cal_error and cal_steps are met at slow and fast in both ranges. The
+lap check is unchanged.
 
 ## Supply power after the cell rework
 
-The converter's supply power at tt in the fine range rose from 1.56 mW (first circuit) to
-4.53 mW (ramp bench, `signoff sim` of commit c4d2f0d's blocks, schematic), over the 2 mW
-limit, which the first circuit met. The gated cell's switches grew to 16 um (NMOS) and 32 um
-(PMOS) with two half-width dummies each, and every line has two x16 drivers on each enable, so
-each enable edge now switches about 0.1 pF of gate a cell. The same run gave a code gain of
-0.31 with four falling steps, because the amplifiers' fixed offsets push the residues past the
-taps (review A1). The power row is a met row, so it is not on the open list and the sign-off
-fails on it until the switch and dummy widths come down.
+The converter's supply power at tt rose from 1.56 mW (first circuit) to 4.53 mW in the fine range
+and 4.06 mW in the coarse range (ramp bench, schematic, the first in a `signoff sim` of commit
+c4d2f0d's blocks, the second in the clean-clone CI run of commit 45855f9), over the 2 mW limit
+that the first circuit met. Every enable edge switches the gates of all the line switches, and
+the reworked cell had 16/32 um switches with two half-width dummies each, four times the first
+cell's switch gate, on two x16 drivers a line.
+
+We measured the energy of one stage cycle in a plain deck: a line of 16 cells on one x16 driver
+pair at tt, fine range, code 16, with one reset pulse, two enable pulses (window and resume) and
+one edge through the line. The delays come from the line bench (`signoff sim`, tt, schematic).
+Sizes are NMOS inverter / switch / starve and reset; each PMOS is twice its NMOS.
+
+| Cell (um) | Dummies | Energy a stage cycle (pJ) | Fine, code 0 / 16 / 31 (ps) | Coarse, code 0 / 16 / 31 (ps) | Coarse memory |
+|---|---|---|---|---|---|
+| 2 / 8 / 16, reset 0.5 (first circuit) | no | 3.06 | not run | not run | 9.3 % without clamps |
+| 4 / 16 / 16, reset 2 (the rework) | yes | 8.96 | 48.2 / 41.4 / 39.2 | 198 / 129 / 105 | 0.55 % |
+| 4 / 8 / 16, reset 2 | no | 3.74 | 57.0 / 47.7 / 45.0 | no edge at code 0 | not measured |
+| 4 / 10 / 16, reset 2 | no | 4.12 | 54.8 / 45.6 / 43.0 | no edge at code 0 | not measured |
+| 3 / 8 / 12, reset 2 | no | 3.46 | 58.9 / 48.9 / 46.0 | no edge at code 0 | not measured |
+| 4 / 12 / 8, reset 2 | no | 4.38 | 75.9 / 56.9 / 51.2 | no edge at code 0 | not measured |
+| 4 / 5 / 16, reset 2 | yes | 4.83 | not run | not run | not run |
+| 3 / 8 / 16, reset 1 | no | 3.46 | 50.3 / 43.6 / 41.7 | 340 / 183 / 137 | 1.99 % |
+| 2 / 8 / 16, reset 1 | no | 3.14 | 47.5 / 42.9 / 41.4 | 223 / 135 / 106 | 1.88 % |
+| 2 / 6 / 16, reset 0.5 | no | 2.88 | 46.7 / 42.3 / 40.9 | 230 / 135 / 106 | 1.42 % |
+| 2 / 8 / 16, reset 0.5, kept | no | 3.23 | 44.7 / 40.4 / 39.1 | 199 / 122 / 97 | 1.90 % |
+
+The two-to-one ratio of the old to the new power against the two cells' energy gives about five
+stage cycles a conversion, so the limit allows about 3.9 pJ a stage cycle. The dummies alone
+doubled the switch gate, and the 2 and 4 um resets and the 4 um inverter loaded every output,
+which is why the wider stacks were slower at tt than the first cell. We went back to the first
+cell's stack (2 / 8 / 16 um, 0.5 / 1 um resets) with the inner-node clamps kept and no dummies,
+and to one x16 driver pair a line. At tt it is as fast as the rework in the fine range, and at
+the slow corner it gives 60.0 ps at code 31 (line bench), against 59.8 ps for the rework. Its
+coarse memory comes back to 1.5 % (slow), 1.9 % (tt) and 2.9 % (fast), because the switch charge
+is no longer returned; the clamps keep it well below the first circuit's 9.3 %. line_memory stays
+open with these figures. CONVERTER_POWER
