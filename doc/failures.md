@@ -373,4 +373,10 @@ and to one x16 driver pair a line. At tt it is as fast as the rework in the fine
 the slow corner it gives 60.0 ps at code 31 (line bench), against 59.8 ps for the rework. Its
 coarse memory comes back to 1.5 % (slow), 1.9 % (tt) and 2.9 % (fast), because the switch charge
 is no longer returned; the clamps keep it well below the first circuit's 9.3 %. line_memory stays
-open with these figures. CONVERTER_POWER
+open with these figures.
+
+With this cell the ramp bench at tt (`signoff sim`, schematic) gave 1.32 mW in the coarse range
+(met) and still 2.54 mW in the fine range. The rest was the amplifiers' static current, which
+runs all the time into the dump switches: an operating point of one amplifier with the bias at
+code 31, fine range, drew 372 uA, so the three took 1.34 mW, and the fine search lands on code
+31 at tt. The bias took 258 uA.
