@@ -46,26 +46,31 @@ XSXR CAPR VDD VDD VDD sg13_lv_pmos w={wsp} l={lsp}         ; off copy of the mai
 * CAPACITORS AND PRECHARGE
 XC CAP VSS cap_cmim w={cmim} l={cmim}                      ; about 40 fF, 55 fF with the switches
 XCR CAPR VSS cap_cmim w={cmim} l={cmim}                    ; replica, same
-* Both capacitors sit on VP while RESEN is low and on VSS once their comparator has tripped,
-* so each has one defined state at rest.
+* Both capacitors sit on VP while RESEN is low and again once their comparator has tripped,
+* so each has one defined state at rest and VP gives only the overshoot back each conversion.
 XRM CAP RESENB VP VSS sg13_lv_nmos w=2u l=0.13u            ; the whole window to settle
 XRR CAPR RESENB VP VSS sg13_lv_nmos w=2u l=0.13u             ; replica, as the main precharge
 XRMP CAP RB VP VDD sg13_lv_pmos w=2u l=0.13u               ; PMOS half takes back most of the NMOS charge
 XRRP CAPR RB VP VDD sg13_lv_pmos w=2u l=0.13u                ; replica, as the main PMOS half
-XKM CAP TRIPM VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; holds a tripped capacitor
-XKR CAPR TRIPR VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; replica, as the main clamp
+XKM CAP TRIPM VP VSS sg13_lv_nmos w=0.5u l=0.13u           ; returns a tripped capacitor to VP
+XKR CAPR TRIPR VP VSS sg13_lv_nmos w=0.5u l=0.13u            ; replica, as the main clamp
 
 * LEVELS
-* VP - VTH is the common step, about 3 Td of discharge.
+* VTH has a divider of its own, so the charge VP gives back to a tripped capacitor does not
+* move the threshold while the other comparator is still running.
 XR1 VDD VP VSS rhigh w=1u l=34.3u                          ; VP near 0.405 VDD
-XR2 VP VTH VSS rhigh w=1u l=2.6u                           ; step, 54 mV at 1.2 V
-XR3 VTH VSS VSS rhigh w=1u l=20.7u                         ; VTH near 0.36 VDD
+XR2 VP VSS VSS rhigh w=1u l=23.3u                          ; 15 uA, holds VP within 20 mV of the precharge
+XR4 VDD VTH VSS rhigh w=0.5u l=67u                         ; VTH near 0.33 VDD, step about 5 Td
+XR5 VTH VSS VSS rhigh w=0.5u l=33u                         ; 4 uA, VTH takes only gate current
 XCVP VP VSS cap_cmim w=20u l=20u                           ; about 0.6 pF against the precharge
 XCTH VTH VSS cap_cmim w=20u l=20u                            ; holds the threshold against two comparators' kick
 
 * COMPARATORS
-XCM VDD VSS CAP VTH PG RESENB ABOVEM tdc_comp                ; main comparator
-XCR2 VDD VSS CAPR VTH PG RESENB ABOVER tdc_comp              ; replica comparator, identical
+* The step must exceed the main capacitor's fall between RESEN and the charge switch opening.
+XRF NREF VTH VDD VDD sg13_lv_pmos w=1u l=0.5u              ; reference, as the comparators' input PMOS
+XRD NREF NREF VSS VSS sg13_lv_nmos w=1u l=0.5u             ; reference diode, as their mirror
+XCM VDD VSS CAP NREF RESENB ABOVEM tdc_comp                  ; main comparator
+XCR2 VDD VSS CAPR NREF RESENB ABOVER tdc_comp                ; replica comparator, identical
 XTM TRIPM ABOVEM VDD VSS sg13g2_inv_1                        ; smallest, one gate load
 XOUT OUT ABOVER TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, main not yet
 
