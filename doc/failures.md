@@ -301,6 +301,35 @@ block bench (benches/ta_block.sp) at tt, fine range, schematic, unless named oth
   and its head takes 1.9 ns, so a pulse launched 1.5 ns into the window reaches only tap 3
   before the window closes and the ta bench cannot place its stops there.
 
+### The comparator on the amplifier's bias
+
+The comparators took their tail from PG, so in the coarse range they ran on the quarter
+current, and each trip came 0.7 to 0.9 ns after the capacitor crossed VTH. They are now one PMOS
+on the capacitor against an NMOS mirror of a shared reference branch whose PMOS sits on VTH, with
+a keeper, a reset and a skewed output inverter (six devices each). Their delay is 424 ps (main)
+and 433 ps (replica) at tt fine on the block bench, the same in both ranges, at about 22 uA each
+at rest. Figures are from the block bench and the ta bench, tt, schematic.
+
+- VP drooped 110 mV over seven windows on the block bench. Tripped capacitors were clamped to
+  VSS, so each took about 50 fC from VP a conversion against a 19 kohm divider. VTH followed VP
+  into the sinks' triode region, where the discharge slowed from 0.34 to 0.12 mV/ps, which was
+  most of the old comparator's delay. Tripped capacitors now return to VP, and VTH has a divider
+  of its own.
+- A first pseudo-differential stage (PMOS 0.5/0.5 um, mirror 1/1 um) was slew limited, 0.8 ns
+  in fine and 1.1 ns in coarse. A 1/0.5 um input and an output inverter skewed to trip near the
+  mirror's balance level fixed it.
+- With VTH alone at 0.36 VDD and the clamps to VP, the step shrank to 14 mV, and the main
+  capacitor fell below VTH before its charge switch opened. VTH is now near 0.33 VDD, a step of
+  about 5 Td.
+- An NMOS-input comparator on an NMOS reference was faster at tt, but at the slow corner an NMOS
+  at a 0.39 V gate carries about 1 uA/um, and it took 1.7 to 2.6 ns or did not trip.
+
+The ta bench (tt, schematic) then gave 2.076 (fine, offset -0.24 cells, met) and 1.858 (coarse).
+The three nonzero fine residues fit a gain of 1.99, and the zero-residue points sit about 0.4 Td
+below that line. In the coarse range the charge switch still never opens in a zero-residue
+window: GA is pulled to VON through two 1/0.13 um NMOS, and at the quarter current VON is 0.55 V,
+so GA falls only to 0.83 V before the window closes, where the switch needs about 0.68 V.
+
 ## Trim timing windows sized for the nominal cell
 
 The trim bench's ring and line runs were sized from 40 ps and 160 ps cells. At the slow corner
