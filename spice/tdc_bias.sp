@@ -41,9 +41,11 @@ XINV RANGEB RANGE VDD VSS sg13g2_inv_1              ; static select, smallest in
 
 * AMPLIFIER RANGE DIODE
 * The fine cells run near their speed limit, so their delay is not inverse to the current.
-* The time amplifier takes a current that is: one unit carries the sum (fine) or a quarter (coarse).
-XTF VBT VBT VSS VSS sg13_lv_nmos w=1u l=1u         ; one unit of the amplifier's mirrors
-XTC VBT VBT TC VSS sg13_lv_nmos w=1u l=1u m=3     ; three more units in the coarse range
+* The time amplifier takes a current that is: one unit carries a third of the sum (fine) or a
+* quarter (coarse). The amplifiers' mirrors run all the time, so at the whole sum the three
+* took 1.3 mW at tt, code 31.
+XTF VBT VBT VSS VSS sg13_lv_nmos w=1u l=1u m=3     ; three units of the amplifier's mirrors
+XTC VBT VBT TC VSS sg13_lv_nmos w=1u l=1u         ; one more unit in the coarse range
 XTCS TC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u    ; source switch
 
 * DECOUPLING
