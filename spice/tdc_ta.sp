@@ -100,12 +100,12 @@ XD3 VDD VSS D2 D3 TD3 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell three
 * capacitor switch opens before the dump switch closes and T never floats.
 XGP1 GX RESENB VDD VDD sg13_lv_pmos w=2u l=0.13u           ; NOR: GAB high while charging
 XGP2 GAB D3 GX VDD sg13_lv_pmos w=2u l=0.13u               ; loads D3 like a cell input
-XGN1 GAB RESENB VON VSS sg13_lv_nmos w=1u l=0.13u            ; pulls GAB to VON while RESEN is low
-XGN2 GAB D3 VON VSS sg13_lv_nmos w=2u l=0.13u                ; pulls GAB to VON once the window closes
+XGN1 GAB RESENB VON VSS sg13_lv_nmos w=4u l=0.13u            ; pulls GAB to VON while RESEN is low; wide, VON sits near 0.45 V at low current
+XGN2 GAB D3 VON VSS sg13_lv_nmos w=4u l=0.13u                ; pulls GAB to VON once the window closes
 XGAP1 GA RB VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; NAND: GA low while charging
 XGAP2 GA TD3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; NAND pull-up, as XGAP1
-XGAN1 GA RB GY VSS sg13_lv_nmos w=1u l=0.13u                 ; NAND stack to VON
-XGAN2 GY TD3 VON VSS sg13_lv_nmos w=1u l=0.13u               ; NAND stack to VON
+XGAN1 GA RB GY VSS sg13_lv_nmos w=4u l=0.13u                 ; NAND stack to VON; at 1 um GA missed the switch's level in a short window
+XGAN2 GY TD3 VON VSS sg13_lv_nmos w=4u l=0.13u               ; NAND stack to VON
 
 * SINK SWITCH DRIVERS
 * A sink runs from RESEN to its own trip.
