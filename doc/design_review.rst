@@ -308,7 +308,9 @@ from RESEN).
        scaled with the range; comparator delay, step and t_fix as rows of the timing table
      - ``ta`` in the coarse range at slow and fast with a 4.5 Td residue: OUT falls 0.3 ns before
        the next window closes
-     - Open, listed (the coarse amplifier already misses at tt)
+     - Comparators now sense against a shared reference on VTH with no bias from the amplifier,
+       so their delay is the same in both ranges (424 ps at tt, block bench). The capacitor is
+       not switched with RANGE. Open, listed (the coarse gain misses at tt)
    * - A4
      - One NMOS and one PMOS pair set the gain, and 16/2 um units give 1.44 % gain sigma
      - serious

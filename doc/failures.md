@@ -409,3 +409,30 @@ With this cell the ramp bench at tt (`signoff sim`, schematic) gave 1.32 mW in t
 runs all the time into the dump switches: an operating point of one amplifier with the bias at
 code 31, fine range, drew 372 uA, so the three took 1.34 mW, and the fine search lands on code
 31 at tt. The bias took 258 uA.
+
+### The amplifier's current against the supply power
+
+The amplifier's mirrors run into dump switches all the time, about seven units of current
+(two charge units, two sinks, the PG and ND diodes, the VON diode and a quarter unit for VNC),
+so its static current follows the unit. We first cut the unit itself and kept the capacitor
+slope by scaling the capacitor with it. Static currents are from an operating point of one
+amplifier with the bias (tt, fine, code 31). The ta bench (tt, schematic) runs at code 16.
+
+| Attempt | Static current (uA) | ta bench, fine | ta bench, coarse |
+|---|---|---|---|
+| whole sum (the comparator above) | 367 | 2.076, zero residues 5.6 Td | 1.858, no output at zero residue |
+| PG and VON copies cut (XMR and XNX 1 um by 4 um), cmim 3 um | 155 | no output (0.05 Td) | no output |
+| the same with cmim 5 um | 155 | no output | not run |
+| the same with switches and precharge a third as wide, cmim 3 um | 155 | 1.09, no output at zero residue | not run |
+| PG and VON branches at a third, VBT unit half the sum | 186 | 1.41, no output at zero residue | 1.30 |
+| the same at two thirds of the sum | 220 | 2.36, no output at zero residue | 1.14 |
+| VBT unit a third of the sum in fine, a quarter in coarse | 174 | 0.34 | 1.77 |
+| the same with charge-switch drivers four times wider, kept | 174 | 2.67 (nonzero residues 2.01) | 1.79 (nonzero residues 0.96) |
+
+At a lower unit VON rises towards 0.45 V, and the 1 um NMOS that pull GA and GAB to VON no
+longer open the charge switch within a short window, which is the coarse range's failure above.
+Four times wider drivers open it, and the fine nonzero residues then fit a gain of 2.01, but
+the zero-residue outputs fall from 3.1 to 1.9 Td over the run (and from 4.6 to 3.9 Td in the
+coarse range), so a bias node drifts from one conversion to the next, and the coarse slope is
+0.96. We kept the third of the sum for the supply power and the wider drivers. The amplifier's
+gain and offsets stay open with these figures. RAMP_POWER
