@@ -24,29 +24,28 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-No whole sign-off run of this circuit has finished yet. The clean-clone CI run of commit
-c4d2f0d (schematic) ran every bench except the two whole-converter runs, which had not finished
-after 70 minutes when the session ended, so the generated table below is empty until
-`make signoff` finishes once. The figures of that run, and of `signoff sim` runs of the trim,
-cal and ramp benches on the same blocks, are these (schematic, every one):
+The table below the hand table is written by `tools/results_table.py` from the last whole
+sign-off run. The hand table holds `signoff sim` runs of the blocks of this commit (schematic,
+every one) with the line, trim, ta and cal benches; the cal figures come from the controller's
+RTL against the ring periods swept on transistors, a model of the closed loop.
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
-| LSB after trim (ps) | 7.44 | 4.86 | 4.34 | 21.8 | 24.9 | 30.2 |
-| trim code | 31 | 31 | 2 | 31 | 0 | 0 |
-| ring against line (%) | +7.7 | +8.2 | +11.4 | +17.8 | -30.7 | -66.5 |
-| TA gain | 1.984 | 1.995 | 2.023 | no stops placed | 1.308 | 1.920 |
-| TA offset after the head (cells) | +1.20 | +0.08 | -0.97 | | -8.17 | -7.71 |
-| line Td at codes 0 / 16 / 31 (ps) | 72.5 / 62.8 / 59.8 | 48.2 / 41.4 / 39.2 | 36.2 / 30.8 / 29.0 | 338 / 219 / 174 | 198 / 129 / 105 | 226 / 113 / 85 |
-| line memory (%) | 0.03 | 0.02 | 0.006 | 0.30 | 0.55 | 1.44 |
-| calibrated code error (model) | 0 | | 2 | 0 | | sweep stopped |
+| LSB after trim (ps) | 7.47 | 4.85 | 4.14 | 18.8 | 17.2 | 16.9 |
+| trim code | 31 | 31 | 0 | 31 | 11 | 7 |
+| ring against line (%) | +6.0 | +6.3 | +7.4 | +8.3 | +13.5 | +16.2 |
+| line Td at codes 0 / 16 / 31 (ps) | 67.7 / 61.8 / 60.0 | 44.7 / 40.4 / 39.1 | 33.4 / 29.8 / 28.7 | 319 / 194 / 150 | 199 / 122 / 97 | 189 / 99 / 75 |
+| line memory (%) | 0.002 | 0.003 | 0.004 | 1.47 | 1.90 | 2.87 |
+| TA gain | 1.982 | 2.666 | 2.803 | -0.18 | 1.789 | 2.202 |
+| TA offset after the head (cells) | -0.08 | -1.91 | -2.43 | -5.08 | -1.97 | -2.42 |
+| calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
-The amplifier's gain sigma over mean is 1.90 % over 30 fixed-seed samples at tt fine. The
-whole converter at tt in the fine range (ramp bench, `signoff sim`, 103 CPU-minutes) gave a code
-gain of 0.31, 16.2 LSB from the best-fit line, four falling steps, all five end cases right and
-a supply power of 4.53 mW. The power limit of 2 mW, met by the first circuit at 1.56 mW, is
-missed, so this circuit fails the sign-off (doc/failures.md). The simulation options' interval
-error against trap at reltol 1e-5 is in doc/accuracy.md.
+The whole converter at tt in the fine range (ramp bench, `signoff sim` of commit 29cf8f4, the
+amplifier's narrower charge-switch drivers, schematic) gave a supply power of 1.73 mW at trim
+code 31, a code gain of 0.33, 20.1 LSB from the best-fit line, three falling steps and five
+wrong end cases, in 100 CPU-minutes. In the coarse range (commit 00008b3, the amplifier at the
+whole sum and its earlier comparator) it gave 1.32 mW and codes 23, 39 and 55 only.
+The simulation options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
@@ -68,13 +67,15 @@ after `make signoff`.
 | tdc_core | spice/tdc_core.sp | the analog top that wires the five cells (included by the benches) |
 
 The gated cell (`tdc_cell`) is one current-starved inverter whose enable switch sits between
-the inverter device and the starve device, so the starve gates stay on VBN and VBP. Each switch
-has two half-width dummies that return its channel charge, and weak clamps set the inner node
-during the reset, so a cell's delay does not depend on how long ago the line was enabled. The
-closing cell (`tdc_close`) shares its starve devices between a line front and a ring front.
+the inverter device and the starve device, so the starve gates stay on VBN and VBP. Weak clamps
+set the inner node on the side that fires next during the reset. Every enable edge switches the
+gates of all the switches in the converter, so their width is held to what the fine range needs
+at tt. The closing cell (`tdc_close`) shares its starve devices between a line front and a ring
+front.
 
 The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a mirror of the trimmed
-sum that is divided by four in the coarse range. Its main and replica capacitors rest on a
+sum that is divided by three in the fine range and by four in the coarse range, because its
+mirrors run all the time and set most of the supply power. Its main and replica capacitors rest on a
 precharge level until RESEN. From RESEN each is discharged by one sink unit until its own
 comparator trips, and the main one also takes two source units during a charge window that
 closes three always-enabled cells after the selected tap fires. The output runs from the
@@ -85,7 +86,8 @@ A tripped capacitor is clamped until the next conversion, so the stage has one o
 
 - The bias has a third output, VBT, for the time amplifiers. The fine cells run close to their
   speed limit, so their delay is not inverse to the starve current, and the amplifiers need a
-  current that is (one unit carries the trimmed sum in the fine range, a quarter in coarse).
+  current that is (one unit carries a third of the trimmed sum in the fine range, a quarter in
+  coarse).
 - A gated cell's enable switch sits between the inverter and the starve device, so the starve
   gates stay on VBN and VBP and no gating charge is drawn from the bias.
 - The reset pulse starts one delay gate after the phase rises, so START is accepted from

@@ -33,11 +33,12 @@ switches range and code at a cycle boundary, and VALID stays low for the samples
 
 ## Status
 
-This circuit is not signed off. Its supply power at tt in the fine range is 4.53 mW, over the 2
-mW limit, because the reworked gated cell switches about 0.1 pF of gate a cell on every enable
-edge. The time amplifier meets its gain in the fine range at every corner, but not in the coarse
-range, where its comparators on the quarter current are too slow. The fine LSB after trim is met
-at the typical corner only, and the coarse ring runs well ahead of the line, so the coarse LSB
-misses everywhere. Calibration meets its rows at the slow corner on the controller model, and
-misses at the fast corner by two codes. The open items, each with its figure, are in
+This circuit is not signed off. Its supply power at tt in the fine range is 1.73 mW (ramp
+bench, schematic), within the 2 mW limit. The time amplifier runs on a third of the
+trimmed sum in the fine range to stay within the power limit, and at that current it meets its
+gain only at the slow corner in the fine range; its zero-residue output drifts from one
+conversion to the next, and the coarse range misses. The fine LSB after trim is met at the
+typical corner only, and the coarse LSB at the slow corner only, because the ring runs 8 to 16 %
+behind the line in the coarse range. Calibration meets its rows at the slow and fast corners in
+both ranges on the controller model. The open items, each with its figure, are in
 signoff/pending, and the measured table with the run that made each figure is in the README.
