@@ -200,7 +200,7 @@ from RESEN).
      - Cell sized for speed, DAC span about 3.4, range ratio from measurement
      - ``line`` at three corners and codes 0, 16, 31; ``trim`` at three corners
      - Cell resized (5 attempts in doc/failures.md). The 4/16/16 um cell with switch dummies
-       tripled the supply power, so the cell is back to 2/8/16 um with 0.5/1 um resets (60.0 ps
+       cost 2 mW of supply power, so the cell is back to 2/8/16 um with 0.5/1 um resets (60.0 ps
        at code 31 at slow, line bench); DAC span 3.38 at 7.7 % a code. The fine range needs more
        than code 31 at slow and less than code 0 at fast. Open, listed
    * - T6

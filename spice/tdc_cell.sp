@@ -1,8 +1,8 @@
 * The enable switch sits between the inverter device and the starve device, so VBN and VBP
 * stay constant on the starve gates and a line's gating draws no charge from the shared bias.
-* Every enable edge switches the gates of all the switches in the converter, about five lines'
-* worth a conversion, so their width is held to what the fine range needs at tt: switch
-* dummies and wider switches tripled the supply power for 5 ps at the slow corner.
+* Every enable edge switches the gates of a whole line's switches, so their width is held to
+* what the fine range needs at tt. Switch dummies and twice these widths cost 2 mW at tt and
+* gained less than a picosecond at the slow corner.
 * The reset also clamps the node between inverter and switch on the side that fires next.
 .subckt tdc_cell VDD VSS A Y T EN ENB RN RP VBN VBP
 

@@ -307,8 +307,7 @@ The comparators took their tail from PG, so in the coarse range they ran on the 
 current, and each trip came 0.7 to 0.9 ns after the capacitor crossed VTH. They are now one PMOS
 on the capacitor against an NMOS mirror of a shared reference branch whose PMOS sits on VTH, with
 a keeper, a reset and a skewed output inverter (six devices each). Their delay is 424 ps (main)
-and 433 ps (replica) at tt fine on the block bench, the same in both ranges, at about 22 uA each
-at rest. Figures are from the block bench and the ta bench, tt, schematic.
+and 433 ps (replica) at tt fine on the block bench, the same in both ranges. Figures are from the block bench and the ta bench, tt, schematic.
 
 - VP drooped 110 mV over seven windows on the block bench. Tripped capacitors were clamped to
   VSS, so each took about 50 fC from VP a conversion against a 19 kohm divider. VTH followed VP
@@ -393,8 +392,8 @@ Sizes are NMOS inverter / switch / starve and reset; each PMOS is twice its NMOS
 | 2 / 6 / 16, reset 0.5 | no | 2.88 | 46.7 / 42.3 / 40.9 | 230 / 135 / 106 | 1.42 % |
 | 2 / 8 / 16, reset 0.5, kept | no | 3.23 | 44.7 / 40.4 / 39.1 | 199 / 122 / 97 | 1.90 % |
 
-The two-to-one ratio of the old to the new power against the two cells' energy gives about five
-stage cycles a conversion, so the limit allows about 3.9 pJ a stage cycle. The dummies alone
+The converter's power fell from 4.53 to 2.54 mW (below) for 5.7 pJ less a stage cycle and half
+the drivers, which is about three stage cycles a conversion. The dummies alone
 doubled the switch gate, and the 2 and 4 um resets and the 4 um inverter loaded every output,
 which is why the wider stacks were slower at tt than the first cell. We went back to the first
 cell's stack (2 / 8 / 16 um, 0.5 / 1 um resets) with the inner-node clamps kept and no dummies,
@@ -426,7 +425,7 @@ amplifier with the bias (tt, fine, code 31). The ta bench (tt, schematic) runs a
 | the same with switches and precharge a third as wide, cmim 3 um | 155 | 1.09, no output at zero residue | not run |
 | PG and VON branches at a third, VBT unit half the sum | 186 | 1.41, no output at zero residue | 1.30 |
 | the same at two thirds of the sum | 220 | 2.36, no output at zero residue | 1.14 |
-| VBT unit a third of the sum in fine, a quarter in coarse | 174 | 0.34 | 1.77 |
+| PG and VON branches whole, VBT unit a third of the sum in fine, a quarter in coarse | 174 | 0.34 | 1.77 |
 | the same with charge-switch drivers four times wider, kept | 174 | 2.67 (nonzero residues 2.01) | 1.79 (nonzero residues 0.96) |
 
 At a lower unit VON rises towards 0.45 V, and the 1 um NMOS that pull GA and GAB to VON no
