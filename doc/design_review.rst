@@ -171,9 +171,10 @@ from RESEN).
      - serious
      - Each discharge held after its trip until the next reset
      - ``trim`` and ``ta`` benches at the slow corner
-     - Fixed: each capacitor is held after its comparator trips, and the ``ta`` and ``trim``
-       benches run at the slow corner (the trim bench's windows are now sized from the search's
-       slowest ring)
+     - Each capacitor is held after its comparator trips, and the ``ta`` and ``trim`` benches
+       run at the slow corner with KLU (the ``tdc`` configuration). Without KLU (the
+       ``tdc_stage`` configuration) the ``ta`` bench's transient operating point fails at the
+       slow corner in both ranges on the present amplifier. Open, listed
    * - T3
      - gear at reltol 1e-4 moves intervals by 4 ps (0.8 LSB) against reltol 1e-5
      - serious

@@ -25,7 +25,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
 The table below the hand table is written by `tools/results_table.py` from the last whole
-sign-off run. The hand table holds `signoff sim` runs of the blocks of this commit (schematic,
+sign-off run, the clean-clone CI run of commit 7784337 (`.ci/run` with an empty HOME, which ended
+with SIGNOFF OPEN for both configurations and exit 0 in 75 minutes). The hand table holds `signoff sim` runs of the blocks of this commit (schematic,
 every one) with the line, trim, ta and cal benches; the cal figures come from the controller's
 RTL against the ring periods swept on transistors, a model of the closed loop.
 
@@ -40,18 +41,70 @@ RTL against the ring periods swept on transistors, a model of the closed loop.
 | TA offset after the head (cells) | -0.08 | -1.91 | -2.43 | -5.08 | -1.97 | -2.42 |
 | calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
-The whole converter at tt in the fine range (ramp bench, `signoff sim` of commit 29cf8f4, the
-amplifier's narrower charge-switch drivers, schematic) gave a supply power of 1.73 mW at trim
-code 31, a code gain of 0.33, 20.1 LSB from the best-fit line, three falling steps and five
-wrong end cases, in 100 CPU-minutes. In the coarse range (commit 00008b3, the amplifier at the
-whole sum and its earlier comparator) it gave 1.32 mW and codes 23, 39 and 55 only.
+The whole converter at tt (ramp bench, clean-clone CI run of commit 7784337, schematic) gave a
+supply power of 1.72 mW in the fine range and 1.43 mW in the coarse range, a code gain of 0.355
+(fine) and 0.386 (coarse), 18.7 and 19.4 LSB from the best-fit line, three and two falling steps,
+and five wrong end cases in each range, in 99 and 90 CPU-minutes. The amplifier's gain sigma over
+mean is 9.0 % over 30 fixed-seed samples at tt fine in the same run.
 The simulation options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
 
-No whole run of this circuit has finished; `python3 tools/results_table.py` writes the table here
-after `make signoff`.
+### tdc
+
+From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.4651 | ps | slow coarse=0 | 4.1357 | 7.4651 | missed on the schematic |
+| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 16.898 | ps | fast coarse=1 | 16.898 | 18.819 | missed on the schematic |
+| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 | -0.18112 |  | slow coarse=1 | -0.18112 | 2.8026 | missed on the schematic |
+| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.090337 |  | tt coarse=0, sigma/mean of 30 samples | 0.090337 | 0.090337 | missed on the schematic |
+| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.35501 |  | tt coarse=0 | 0.35501 | 0.38603 | missed on the schematic |
+| Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
+| Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
+| Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
+| Supply power at 100 MS/s, fine range | at most 2 | 1.7243 | mW | tt coarse=0 | 1.7243 | 1.7243 | met on the schematic |
+| Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
+| Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
+| Calibrated code against the best code of a full sweep | at most 1 | 0 |  | slow coarse=0 | 0 | 0 | met on the schematic |
+| Search steps from reset to a held code | at least 5, at most 5 | 5 |  | slow coarse=0 | 5 | 5 | met on the schematic |
+| DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
+| INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
+| Single-shot noise, fine range, .noise estimate in the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Output bits unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 16.125 | % | fast coarse=1 | 5.9668 | 16.125 | missed on the schematic |
+| Line cell delay against the time since enable, 0.3 to 5 ns (T9) | at most 1 | 2.8745 | % | fast coarse=1 | 0.002426 | 2.8745 | missed on the schematic |
+| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 | -5.0829 |  | slow coarse=1 | -5.0829 | -0.079117 | missed on the schematic |
+| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 | 12.183 |  | slow coarse=1 | 1.3263 | 12.183 | missed on the schematic |
+| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 | 2.288 |  | slow coarse=0 | 0.21426 | 2.288 | missed on the schematic |
+| Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
+| Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 60.03 | ps | slow coarse=0 | 60.03 | 60.03 | missed on the schematic |
+| Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 33.432 | ps | fast coarse=0 | 33.432 | 33.432 | missed on the schematic |
+
+| Bench | CPU of its longest run (s) | CPU of all its runs (s) |
+|---|---|---|
+| cal | 1201 | 3584 |
+| ramp | 5931 | 11356 |
+| ta | 487 | 9774 |
+| trim | 294 | 1525 |
+
+### tdc_stage
+
+From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherwise).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Time-amplifier gain of the drawn stage, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
+
+| Bench | CPU of its longest run (s) | CPU of all its runs (s) |
+|---|---|---|
+| ta | 467 | 1778 |
 
 <!-- results end -->
 

@@ -33,7 +33,7 @@ switches range and code at a cycle boundary, and VALID stays low for the samples
 
 ## Status
 
-This circuit is not signed off. Its supply power at tt in the fine range is 1.73 mW (ramp
+This circuit is not signed off. Its supply power at tt in the fine range is 1.72 mW (ramp
 bench, schematic), within the 2 mW limit. The time amplifier runs on a third of the
 trimmed sum in the fine range to stay within the power limit, and at that current it meets its
 gain only at the slow corner in the fine range; its zero-residue output drifts from one

@@ -77,6 +77,13 @@ fail at the slow corner, and their rows are open there. The line bench, whose ce
 enabled at the start, converges. A defined start of the line (enabled, input low) before the
 reset is the likely cure and is not built yet.
 
+The held capacitors cured this for the rebuilt amplifier. With the amplifier of the supply-power
+fix (a third of the sum, comparators on a shared reference, capacitors returned to VP), the ta
+bench's transient operating point fails again at the slow corner in both ranges ('timestep too
+small') in the tdc_stage configuration, which solves without KLU, while the same bench converges
+with KLU in the tdc configuration (clean-clone run of commit 7784337). The stage's operating
+point is marginal there and stays open.
+
 ## Whole-converter runs past their time limit
 
 The first whole sign-off stopped both ramp runs at signoff's default 30 minutes, because a
