@@ -15,7 +15,7 @@ XCNG NG VSS cap_cmim w=20u l=20u                           ; holds the sink gate
 * SWITCH LEVELS
 * VON keeps the charge switches saturated just below the units' drain limit and VNC biases
 * the sink cascodes. Both diodes track threshold and current over range and corner.
-XMX VON VON VDD VDD sg13_lv_pmos w=1u l=0.5u               ; VON = VDD - Vt - 0.45 V at the fine current
+XMX VON VON VDD VDD sg13_lv_pmos w=1u l=0.5u               ; VON near 0.42 V at tt, fine, code 31; 0.56 V in coarse
 XNX VON VBT VSS VSS sg13_lv_nmos w=1u l=1u                 ; one VBT unit
 XMY VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=4u               ; VNC = Vt + 0.35 V at the fine current
 XPY VNC PG VDD VDD sg13_lv_pmos w=9u l={lpu} ng=3          ; quarter unit
