@@ -6,19 +6,19 @@ from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run
 from tdc.search import print_figures
 from tdc.waveform import crossings, edge_time
 
-HEAD = 6          # head cells and the closing cell ahead of cell 1
+HEAD = 4          # head cells and the closing cell ahead of cell 1
 WINDOW = 10e-9
 LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every corner
 TAPS = [f"v(xdut.c{k})" for k in range(9)]
+AIMS = [1.5, 4.5, 6.0]  # stop positions at which the input width is calibrated
 
 
 def positions(corner):
-    """Positions x in cells at which the line stops. The select adds its own delay to every
-    residue that reaches the amplifier, so x near 8 gives the smallest nonzero residue and x
-    beyond 8 a tap passed in the window, which gives a zero residue."""
+    """Positions x in cells at which the line stops: residues of 4.5 to 0 Td through all three
+    selected taps, and a tap passed in the window, which gives a zero residue."""
     if corner.seed:
         return [1.5, 7.0]
-    return [-0.5, 1.5, 6.0, 7.0, 7.7, 7.9, 8.6]
+    return [-0.5, 1.5, 4.0, 6.5, 7.3, 7.8, 8.6]
 
 
 def input_wave(corner, widths):
@@ -96,17 +96,28 @@ def calibrate(corner, extra):
     td = (taps[6] - taps[2]) / 4
     enable = taps[0] - HEAD * td
 
-    aim = 5.5
-    wave = simulate(corner, extra, "ta_stop", "Time amplifier bench, stop position",
-                    [long, stop_width(taps, td, aim)], probes, WINDOW + 8.5e-9)
-    resume = edge_time(wave, "v(xdut.en)", level, "rise", after=WINDOW + WINDOW / 2)
-    first = [(edge_time(wave, name, level, "either", after=resume), k) for k, name in enumerate(TAPS)
-             if any(t > resume for t in crossings(wave, name, level, "either"))]
-    if not first:
-        raise BenchError("no tap fired after the line resumed")
-    time, k = min(first)
-    stopped = k - (time - resume - enable) / td
-    return taps, td, stopped - aim
+    # A held edge's position against the input width is not one straight line (the last cell
+    # is lighter and the held cells drift by their own amounts), so the offset is read at three
+    # aims, one in each decision interval, and interpolated between them.
+    widths = [long] + [stop_width(taps, td, aim) for aim in AIMS]
+    wave = simulate(corner, extra, "ta_stop", "Time amplifier bench, stop positions", widths,
+                    probes, len(AIMS) * WINDOW + 8.5e-9)
+    shifts = []
+    for k, aim in enumerate(AIMS, 1):
+        resume = edge_time(wave, "v(xdut.en)", level, "rise", after=k * WINDOW + WINDOW / 2)
+        close = max(t for t in crossings(wave, "v(xdut.en)", level, "fall") if t < resume)
+        # A tap that crossed while the line was held was pushed over by the enables' kick, and
+        # its crossing at the restart does not time the edge, so the first clean tap does.
+        first = []
+        for n, name in enumerate(TAPS):
+            times = [t for t in crossings(wave, name, level, "either") if close < t < (k + 1) * WINDOW]
+            if times and min(times) > resume:
+                first.append((min(times), n))
+        if not first:
+            raise BenchError(f"no tap fired after the line resumed at aim {aim}")
+        time, n = min(first)
+        shifts.append(n - (time - resume - enable) / td - aim)
+    return taps, td, shifts
 
 
 def stop_width(taps, td, x):
@@ -121,10 +132,10 @@ def main():
     corner = corner_from_env()
     # The drawn stage's own configuration lists no bias, so its schematic is included here.
     extra = [] if ".subckt tdc_bias " in corner.netlist.read_text().lower() else ["spice/tdc_bias.sp"]
-    taps, td, shift = calibrate(corner, extra)
+    taps, td, shifts = calibrate(corner, extra)
 
     xs = positions(corner)
-    widths = [stop_width(taps, td, x - shift) for x in xs]
+    widths = [stop_width(taps, td, x - float(np.interp(x, AIMS, shifts))) for x in xs]
     wave = simulate(corner, extra, "ta", "Time amplifier through one stage", widths,
                     ["v(out)", "v(xdut.resen)", "v(xdut.fired)"])
     time, out = wave.time, wave.signal("v(out)")

@@ -8,7 +8,7 @@ XMR PG VBT VSS VSS sg13_lv_nmos w=1u l=1u                  ; copy of the VBT uni
 XPD PG PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; PMOS diode
 XPH PH PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; PMOS unit, 72 um2 for 0.3 % matching
 XPHC NG VON PH VDD sg13_lv_pmos w={wsp/2} l={lsp}          ; half switch, PH sits at the charge units' drain level
-XNDC NG VNC ND VSS sg13_lv_nmos w={wsn} l={lsn}            ; copy of the sink cascode, ND sits at the sinks' drain level
+XNDC NG VNC ND VSS sg13_lv_nmos w=4u l=0.5u            ; copy of the sink cascode, ND sits at the sinks' drain level
 XND ND NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; NMOS diode unit, 128 um2 for 0.35 % matching
 XCNG NG VSS cap_cmim w=20u l=20u                           ; holds the sink gates against drain kicks
 
@@ -34,11 +34,11 @@ XSD VSS GAB T VDD sg13_lv_pmos w={wsp} l={lsp}             ; to dump
 * Both sinks run from RESEN to their own trip, so the main one nets I/2 up while it charges.
 * The switch node follows the capacitor the whole time, so it adds to both slopes alike.
 XNS YM NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; main sink, one unit
-XNC ZM VNC YM VSS sg13_lv_nmos w={wsn} l={lsn}             ; static cascode holds YM at ND
+XNC ZM VNC YM VSS sg13_lv_nmos w=4u l=0.5u             ; static cascode holds YM at ND
 XNW CAP HM ZM VSS sg13_lv_nmos w=1u l=0.13u                ; to the capacitor
 XNWD VDD HMB ZM VSS sg13_lv_nmos w=1u l=0.13u              ; dump keeps the sink running
 XNSR YR NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4       ; replica sink
-XNCR ZR VNC YR VSS sg13_lv_nmos w={wsn} l={lsn}              ; replica, as the main cascode
+XNCR ZR VNC YR VSS sg13_lv_nmos w=4u l=0.5u              ; replica, as the main cascode
 XNWR CAPR HR ZR VSS sg13_lv_nmos w=1u l=0.13u                ; replica, as the main switch
 XNWDR VDD HRB ZR VSS sg13_lv_nmos w=1u l=0.13u               ; replica, as the main dump
 XSXR CAPR VDD VDD VDD sg13_lv_pmos w={wsp} l={lsp}         ; off copy of the main's charge switch
@@ -75,14 +75,14 @@ XTM TRIPM ABOVEM VDD VSS sg13g2_inv_1                        ; smallest, one gat
 XOUT OUT ABOVER TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, main not yet
 
 * CHARGE WINDOW
-* The window opens on RESEN and closes three cells after DONE = RESEN AND FIRED, so a
-* zero residue still gives 3 Td of charge and 6 Td of output.
+* The window opens on RESEN and closes four cells after DONE = RESEN AND FIRED. The switch
+* drivers open the window about one cell later than they close it (fine range, tt), so a
+* zero residue gives close to 3 Td of charge and 6 Td of output, which the next head cancels.
 XBR RB RESEN VDD VSS sg13g2_buf_2                          ; sharp and equal edges for the NAND
 XBF FB FIRED VDD VSS sg13g2_buf_2                            ; matches the RESEN buffer
 XRB RESENB RB VDD VSS sg13g2_inv_2                           ; drives the precharge gates
 XFL FL FB VDD VSS sg13g2_inv_2                             ; gives FB the load of RB
-XFLP FM FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; and of the GA NAND input
-XFLN FM FB VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; FB's dummy load, as the NMOS gate on RB
+XFLD FMX FB VSS VDD VSS sg13g2_and2_1                       ; FB's dummy load, as the window gate on RB
 XDP1 DONEB RB VDD VDD sg13_lv_pmos w=1u l=0.13u            ; NAND with both stack orders, so
 XDP2 DONEB FB VDD VDD sg13_lv_pmos w=1u l=0.13u            ; RESEN and FIRED see one delay
 XDN1 DONEB RB DA VSS sg13_lv_nmos w=0.5u l=0.13u             ; NAND stack, RESEN side first
@@ -94,18 +94,20 @@ XDN4 DB RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; NAND stack, RESEN
 XD1 VDD VSS DONEB D1 TD1 VDD VSS VSS VDD VBN VBP tdc_cell    ; window cell one, as the line's
 XD2 VDD VSS D1 D2 TD2 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell two
 XD3 VDD VSS D2 D3 TD3 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell three
+XD4 VDD VSS D3 D4 TD4 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell four
 
 * CHARGE SWITCH DRIVERS
-* Two gates referred to VON. GA takes RB and GAB takes RESENB, one gate later, so the
-* capacitor switch opens before the dump switch closes and T never floats.
-XGP1 GX RESENB VDD VDD sg13_lv_pmos w=2u l=0.13u           ; NOR: GAB high while charging
-XGP2 GAB D3 GX VDD sg13_lv_pmos w=2u l=0.13u               ; loads D3 like a cell input
-XGN1 GAB RESENB VON VSS sg13_lv_nmos w=4u l=0.13u            ; pulls GAB to VON while RESEN is low; wide, VON sits near 0.45 V at low current
-XGN2 GAB D3 VON VSS sg13_lv_nmos w=4u l=0.13u                ; pulls GAB to VON once the window closes
-XGAP1 GA RB VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; NAND: GA low while charging
-XGAP2 GA TD3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; NAND pull-up, as XGAP1
-XGAN1 GA RB GY VSS sg13_lv_nmos w=4u l=0.13u                 ; NAND stack to VON; at 1 um GA missed the switch's level in a short window
-XGAN2 GY TD3 VON VSS sg13_lv_nmos w=4u l=0.13u               ; NAND stack to VON
+* Full-rail gates make the window, and one inverter a side referred to VON sets the switch
+* level, so each switch gate moves through a single NMOS with no stack and no Miller kick.
+* GA takes RB and GAB takes RESENB, one gate later, so at the start the capacitor switch
+* opens before the dump switch closes. At the close D4 leads TD4 by the tap's delay, so both
+* switches are off for about 15 ps and T rises a few millivolts, which the dump then takes.
+XGAX GAX RB D4 VDD VSS sg13g2_and2_1                        ; high while charging
+XGBX GBX RESENB TD4 VDD VSS sg13g2_or2_1                    ; low while charging
+XGAP GA GAX VDD VDD sg13_lv_pmos w=1u l=0.13u               ; switch off at VDD
+XGAN GA GAX VON VSS sg13_lv_nmos w=2u l=0.13u               ; to VON in about 40 ps
+XGBP GAB GBX VDD VDD sg13_lv_pmos w=1u l=0.13u              ; dump off at VDD
+XGBN GAB GBX VON VSS sg13_lv_nmos w=2u l=0.13u              ; as the capacitor side
 
 * SINK SWITCH DRIVERS
 * A sink runs from RESEN to its own trip.
