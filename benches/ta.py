@@ -6,7 +6,7 @@ from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run
 from tdc.search import print_figures
 from tdc.waveform import crossings, edge_time
 
-HEAD = 4          # head cells and the closing cell ahead of cell 1
+HEAD = 6          # head cells and the closing cell ahead of cell 1
 WINDOW = 10e-9
 LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every corner
 TAPS = [f"v(xdut.c{k})" for k in range(9)]
@@ -14,11 +14,13 @@ AIMS = [1.5, 4.5, 6.0]  # stop positions at which the input width is calibrated
 
 
 def positions(corner):
-    """Positions x in cells at which the line stops: residues of 4.5 to 0 Td through all three
-    selected taps, and a tap passed in the window, which gives a zero residue."""
+    """Positions x in cells at which the line stops: residues from 4.5 Td down through all three
+    selected taps, three stops short of tap 8, and a tap passed in the window, which gives a
+    zero residue. A held edge restarts late, so the residues read about 1 Td (fine) to 2 Td
+    (coarse) above 8 - x near tap 8."""
     if corner.seed:
         return [1.5, 7.0]
-    return [-0.5, 1.5, 4.0, 6.5, 7.3, 7.8, 8.6]
+    return [-0.5, 1.5, 4.0, 6.0, 6.8, 7.1, 8.6]
 
 
 def input_wave(corner, widths):

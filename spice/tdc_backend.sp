@@ -10,14 +10,16 @@ XTIM VDD VSS PH VSS RST RSTB WIN RESUME tdc_timing
 * LINE ENABLE
 XIW ENX IN WIN VDD VSS sg13g2_and2_2                 ; one gate from IN to the drivers
 XENX EN4 ENX VDD VSS sg13g2_buf_4                    ; tapers up to the x16 drivers
-XEN EN EN4 VDD VSS sg13g2_buf_16                     ; 14 NMOS switch gates
-XENB ENB EN4 VDD VSS sg13g2_inv_16                   ; 14 PMOS switch gates
+XEN EN EN4 VDD VSS sg13g2_buf_16                     ; 16 NMOS switch gates
+XENB ENB EN4 VDD VSS sg13g2_inv_16                   ; 16 PMOS switch gates
 
 * HEAD AND CLOSING-CELL REPLICA
 XH1 VDD VSS VDD H1 HT1 EN ENB VSS RSTB VBN VBP tdc_cell
 XH2 VDD VSS H1 H2 HT2 EN ENB RST VDD VBN VBP tdc_cell
 XH3 VDD VSS H2 H3 HT3 EN ENB VSS RSTB VBN VBP tdc_cell
-XC0 VDD VSS H3 VSS C0 TC0 EN ENB VSS VDD RST VDD VBN VBP tdc_close
+XH4 VDD VSS H3 H4 HT4 EN ENB RST VDD VBN VBP tdc_cell
+XH5 VDD VSS H4 H5 HT5 EN ENB VSS RSTB VBN VBP tdc_cell
+XC0 VDD VSS H5 VSS C0 TC0 EN ENB VSS VDD RST VDD VBN VBP tdc_close
 
 * CELLS 1 TO 10
 XC1 VDD VSS C0 C1 TC1 EN ENB VSS RSTB VBN VBP tdc_cell

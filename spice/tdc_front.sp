@@ -14,13 +14,15 @@ XSB STARTB START VDD VSS sg13g2_buf_2                ; sharpens the pad edge
 XFS SEEN SEENB STARTB VDD RSTB VDD VSS sg13g2_dfrbp_1 ; kit flip-flop, clock is the START edge
 
 * STOP, DELAYED BY THE HEAD AND THE CLOSING CELL
-* Four gated cells of the line's design, always enabled, so stage 1's head and closing cell cancel.
+* Six gated cells of the line's design, always enabled, so stage 1's head and closing cell cancel.
 XPB2 STOPB STOP VDD VSS sg13g2_buf_2                 ; matches the START buffer
 XS1 VDD VSS STOPB S1 ST1 VDD VSS VSS VDD VBN VBP tdc_cell
 XS2 VDD VSS S1 S2 ST2 VDD VSS VSS VDD VBN VBP tdc_cell
 XS3 VDD VSS S2 S3 ST3 VDD VSS VSS VDD VBN VBP tdc_cell
 XS4 VDD VSS S3 S4 ST4 VDD VSS VSS VDD VBN VBP tdc_cell
-XFP STOPPED STOPPEDB S4 VDD RSTB VDD VSS sg13g2_dfrbp_1 ; same flip-flop as START
+XS5 VDD VSS S4 S5 ST5 VDD VSS VSS VDD VBN VBP tdc_cell
+XS6 VDD VSS S5 S6 ST6 VDD VSS VSS VDD VBN VBP tdc_cell
+XFP STOPPED STOPPEDB S6 VDD RSTB VDD VSS sg13g2_dfrbp_1 ; same flip-flop as START
 
 * PULSE: START SEEN AND STOP NOT SEEN
 XP PULSE SEEN STOPPEDB VDD VSS sg13g2_and2_2         ; drives stage 1 IN

@@ -14,8 +14,8 @@ XTIM VDD VSS PH RING RST RSTB WIN RESUME tdc_timing
 * The closing cell takes the head in line mode and tap 8 in ring mode.
 XRUN RUN IN WIN RESUME VDD VSS sg13g2_a21o_2         ; one gate from IN to the drivers keeps the window edge sharp
 XRUNB RUN4 RUN VDD VSS sg13g2_buf_4                  ; tapers up to the x16 drivers
-XEN EN RUN4 VDD VSS sg13g2_buf_16                    ; 11 NMOS switch gates, about 0.2 pF
-XENB ENB RUN4 VDD VSS sg13g2_inv_16                  ; 11 PMOS switch gates, twice the NMOS width
+XEN EN RUN4 VDD VSS sg13g2_buf_16                    ; 15 NMOS switch gates, about 0.25 pF
+XENB ENB RUN4 VDD VSS sg13g2_inv_16                  ; 15 PMOS switch gates, twice the NMOS width
 XENA ENAX RING RUN VDD VSS sg13g2_nor2b_2            ; line front of the closing cell, off in ring mode
 XENAD ENA ENAX VDD VSS sg13g2_buf_2                  ; one 8 um switch, as fast as EN
 XENAB ENAB ENAX VDD VSS sg13g2_inv_2                 ; one 16 um switch
@@ -27,7 +27,9 @@ XENRB ENRB RING VDD VSS sg13g2_inv_1                 ; static in operation
 XH1 VDD VSS VDD H1 HT1 EN ENB VSS RSTB VBN VBP tdc_cell
 XH2 VDD VSS H1 H2 HT2 EN ENB RST VDD VBN VBP tdc_cell
 XH3 VDD VSS H2 H3 HT3 EN ENB VSS RSTB VBN VBP tdc_cell
-XC0 VDD VSS H3 C8 C0 TC0 ENA ENAB RING ENRB RST VDD VBN VBP tdc_close
+XH4 VDD VSS H3 H4 HT4 EN ENB RST VDD VBN VBP tdc_cell
+XH5 VDD VSS H4 H5 HT5 EN ENB VSS RSTB VBN VBP tdc_cell
+XC0 VDD VSS H5 C8 C0 TC0 ENA ENAB RING ENRB RST VDD VBN VBP tdc_close
 
 * CELLS 1 TO 8
 XC1 VDD VSS C0 C1 TC1 EN ENB VSS RSTB VBN VBP tdc_cell

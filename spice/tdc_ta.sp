@@ -76,8 +76,9 @@ XOUT OUT ABOVER TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, ma
 
 * CHARGE WINDOW
 * The window opens on RESEN and closes four cells after DONE = RESEN AND FIRED. The switch
-* drivers open the window about one cell later than they close it (fine range, tt), so a
-* zero residue gives close to 3 Td of charge and 6 Td of output, which the next head cancels.
+* drivers open it later than they close it, so a zero residue gives about 4.3 Td of output
+* (ta bench, tt, fine). A held edge restarts about 1 Td after the select replica, which adds
+* 2 Td to every output, and the next line's five head cells and closing cell cancel the sum.
 XBR RB RESEN VDD VSS sg13g2_buf_2                          ; sharp and equal edges for the NAND
 XBF FB FIRED VDD VSS sg13g2_buf_2                            ; matches the RESEN buffer
 XRB RESENB RB VDD VSS sg13g2_inv_2                           ; drives the precharge gates

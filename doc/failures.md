@@ -336,6 +336,70 @@ below that line. In the coarse range the charge switch still never opens in a ze
 window: GA is pulled to VON through two 1/0.13 um NMOS, and at the quarter current VON is 0.55 V,
 so GA falls only to 0.83 V before the window closes, where the switch needs about 0.68 V.
 
+### The select delay inside every residue
+
+A ta bench run of commit dbc80db with the taps, the latches and the amplifier's nodes saved (tt,
+fine, schematic) showed why the converter returned only codes 23, 39 and 55. RESEN was the and2
+of RESUME and EN, 93 ps after EN, while FIRED left the selected tap through its tap buffer, a
+nor2 or nor3 and an or3, 137 ps after the tap. Every residue that reached the amplifier was
+therefore about 2.4 Td longer than the line's own (p - x) Td, and the next stage saw about five
+cells more than 2 (p - x), so stage 2 decided 10 at nearly every interval. RESEN now leaves
+through a replica of the selected path (an inverter on ENB for the held cell's restart, a
+tap-sized inverter, a nor3 with the tap on pin C, an or3 and an and2 on RESUME), and FIRED passes
+the same and2, so the select delay sits in both edges of the residue. The three select gates
+are now all nor3 with the tap on pin C; the nor2 and nor3 paths had differed by one stack.
+
+### Charge switch drivers
+
+GA was a NAND pulled to VON through two 4 um NMOS in series. RB's rise kicked GA to 1.42 V
+through their gate overlap, and GA reached the switch's level about 300 ps after RESEN, after a
+zero-residue window had started to close (block bench, tt, fine: residues 0, 0.1 and 0.3 Td gave
+5.4, 5.3 and 4.8 Td of output, and the output fell as the residue grew). Full-rail and2 and or2
+gates now make the window, and one inverter a side referred to VON moves each switch gate
+through a single NMOS: outputs within 0.25 Td of their fitted line from 0 to 4.5 Td. Inverters
+of 6/2 um instead of 2/1 um lowered the fitted gain to 1.82 (kept 2/1 um).
+
+### The sink's output resistance
+
+A DC sweep of the main capacitor's node with the window open and closed (operating point, tt,
+fine) gave a charge current 2.00 times the sink's at 0.40 V but 1.97 times at 0.48 V: the sink's
+cascode (2/0.2 um) had too little gain over a sink near triode, about 0.57 Mohm. Cascodes of
+4/0.5 um give about 5 Mohm, and the ratio is 1.99 from 0.40 to 0.66 V.
+
+### Drift from window to window on the block bench
+
+The block bench's residues rise over its run. With the same amplifier, that order fitted a gain
+of 1.93 and the reverse order 2.02 (tt, fine): the output drifts by about -0.05 Td a window while
+VON settles (0.487 to 0.505 V over eight windows, as the drivers pull their gates into it). The
+slope without the drift is about 1.975. A converter that runs continuously sees VON settled; a
+bench that runs a few windows in order reads the drift as gain.
+
+### The window's fixed part against the head
+
+A charge window closed three always-enabled cells after DONE gave a zero-residue output of 4.4
+to 4.7 Td (fine) and 2.8 to 2.9 Td (coarse) on the block bench at tt: the drivers open the
+window later than they close it, and in the coarse range the always-enabled cells take 100 ps
+each at code 16, against 123 ps for the line's gated cells. The window now closes four cells
+after DONE (block bench: 4.5 to 4.9 Td fine, 4.0 to 4.1 Td coarse; ta bench in the stage: 4.2
+to 4.3 Td fine, 5.4 Td coarse). Lines of three head cells and the closing cell were tried
+against it and given up once the held edge's late restart (below) was measured, because that
+restart adds about 2 Td (fine) to every output, and the five head cells fit the sum.
+
+### A held edge restarts late
+
+Seven stops near tap 8 in one run (ta bench deck, tt, schematic) timed the residue against the
+held levels of the taps. In the fine range a stop that leaves cell 8's output at 0.47 V, just
+short of its tap's threshold, still gave a residue of 1.1 Td, and one step further (0.63 V)
+gave zero, so no residue between 0 and about 1 Td reaches the amplifier. In the coarse range
+cell 8 held at 0.53 V gave 2.2 Td (270 ps). While the line is held, the node between the gated
+cell's inverter and its switch (about as large as the output's load: a 16 um switch drain and a
+4 um inverter source) shares its charge with the partly switched output; on restart the starve
+current has to recharge it before the output moves on. The select replica cannot follow this,
+because it depends on the range and on how far the held cell had switched. The converter's
+offset after stage 1 is then about 2 x 1.0 + 4.3 - 6 = +0.3 cells in the fine range and
+2 x 2.2 + 5.4 - 6 = +3.8 cells in the coarse range. The cure is in the cell: an inner node
+small against the output, as the architecture asks.
+
 ## Trim timing windows sized for the nominal cell
 
 The trim bench's ring and line runs were sized from 40 ps and 160 ps cells. At the slow corner
