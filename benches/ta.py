@@ -11,6 +11,7 @@ WINDOW = 10e-9
 LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every corner
 TAPS = [f"v(xdut.c{k})" for k in range(9)]
 AIMS = [1.5, 4.5, 6.0]  # stop positions at which the input width is calibrated
+WARMUP = 4.0            # stop position of the first, unmeasured window
 
 
 def positions(corner):
@@ -20,7 +21,7 @@ def positions(corner):
     (coarse) above 8 - x near tap 8."""
     if corner.seed:
         return [1.5, 7.0]
-    return [-0.5, 1.5, 4.0, 6.0, 6.8, 7.1, 8.6]
+    return [-0.5, 7.1, 1.5, 6.8, 4.0, 8.6, 6.0]
 
 
 def input_wave(corner, widths):
@@ -136,7 +137,9 @@ def main():
     extra = [] if ".subckt tdc_bias " in corner.netlist.read_text().lower() else ["spice/tdc_bias.sp"]
     taps, td, shifts = calibrate(corner, extra)
 
-    xs = positions(corner)
+    # The first window is not measured: it lets the switch level VON settle, which otherwise
+    # drifts over the first few conversions. Large and small residues alternate for the rest.
+    xs = [WARMUP] + positions(corner)
     widths = [stop_width(taps, td, x - float(np.interp(x, AIMS, shifts))) for x in xs]
     wave = simulate(corner, extra, "ta", "Time amplifier through one stage", widths,
                     ["v(out)", "v(xdut.resen)", "v(xdut.fired)"])
@@ -144,7 +147,7 @@ def main():
 
     level = corner.vdd / 2
     residues, outputs, ends = [], [], []
-    for k in range(len(xs)):
+    for k in range(1, len(xs)):
         resume, r = residue(wave, k, level)
         start, stop = k * WINDOW + WINDOW / 2, (k + 1) * WINDOW
         inside = (time >= start) & (time <= stop)
