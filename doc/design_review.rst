@@ -162,9 +162,10 @@ from RESEN).
        mirrors saturated at 1.08 V, a stiff sink bias
      - ``ta`` bench, residues 0 to 4.5 Td reaching the amplifier, both ranges, every corner
      - Rebuilt: steering pairs, both sinks from RESEN to their own trip, held capacitors, a
-       charge window closed three cells after the tap fires (``ta`` bench, schematic: gain 2.16
-       at tt fine, 2.20 fast, 1.98 slow; 0.90 at tt coarse, where the comparators on the
-       quarter current trip 2.5 ns after RESEN). Open, listed
+       charge window closed four always-enabled cells after the tap fires, switch drivers of
+       full-rail gates and one inverter a side on VON, sink cascodes of 4/0.5 um (``ta`` bench,
+       schematic, tt: gain 2.05 fine, 1.48 coarse, where the stops near tap 8 give no residue
+       below 3 Td and the largest runs past the half period; see doc/failures.md). Open, listed
    * - T2
      - No operating point at the slow corner: each comparator closes a loop around a floating
        capacitor
@@ -209,9 +210,12 @@ from RESEN).
      - serious
      - Stimulus that stops the line at positions giving residues from 0 to 4.5 Td
      - The ``ta`` bench's printed residues
-     - The bench times the taps from the line's own enable and corrects the stop positions by a
-       short run. Residues below about 2.7 Td (fine) cannot reach the amplifier, because the
-       select path and the RESEN gate add about 110 ps. Open, listed with the offset rows
+     - The bench times the taps from the line's own enable, corrects the stop positions at three
+       aims, lets the first window settle unmeasured and alternates large and small residues.
+       With RESEN from a replica of the select path (A1), residues of 1.1 to 4.5 Td and zero
+       reach the amplifier at tt fine; none between zero and about 1 Td (fine) or 2 Td (coarse),
+       because a held edge restarts late (the cell's inner node, doc/failures.md). Open, listed
+       with the offset rows
    * - T7
      - The count targets carried the ring-to-line ratio measured at tt
      - serious
@@ -291,7 +295,11 @@ from RESEN).
      - Send the opening edge through a copy of the closing path (dummy select, the same AND gate
        and driver), with RESEN from the enable that restarts the line
      - ``ta`` at slow, tt and fast, both ranges, residues 0 to 4.5 Td; ``ramp`` at fine slow
-     - Open, listed
+     - Built: RESEN leaves through a replica of the selected path (restart inverter on ENB,
+       tap-sized inverter, nor3, or3, and2 on RESUME), FIRED through the same and2, and the
+       window's drivers are full-rail gates with one inverter on VON. A held edge still restarts
+       about 1 Td (fine) to 2.2 Td (coarse) after the replica, which the replica cannot follow.
+       Open, listed
    * - A2
      - The gain is a PMOS-to-NMOS current ratio and the PMOS source has no cascode: 16/2 um
        units give 1.968 at slow and 2.014 at fast, 4/1 um units 1.87 at slow

@@ -1,6 +1,6 @@
 .include tdc_comp.sp
 .subckt tdc_ta VDD VSS VBT VBN VBP RESEN FIRED OUT
-.param wpu=36u lpu=2u wnu=16u lnu=8u wsp=4u lsp=0.18u wsn=2u lsn=0.2u cmim=5u
+.param wpu=36u lpu=2u wnu=16u lnu=8u wsp=4u lsp=0.18u wsn=4u lsn=0.5u cmim=5u
 
 * UNIT MIRRORS
 * The gain is (XPC1 + XPC2) / XPH times XND / XNS. XPD only sets the level of PG.
@@ -8,7 +8,7 @@ XMR PG VBT VSS VSS sg13_lv_nmos w=1u l=1u                  ; copy of the VBT uni
 XPD PG PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; PMOS diode
 XPH PH PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=9        ; PMOS unit, 72 um2 for 0.3 % matching
 XPHC NG VON PH VDD sg13_lv_pmos w={wsp/2} l={lsp}          ; half switch, PH sits at the charge units' drain level
-XNDC NG VNC ND VSS sg13_lv_nmos w=4u l=0.5u            ; copy of the sink cascode, ND sits at the sinks' drain level
+XNDC NG VNC ND VSS sg13_lv_nmos w={wsn} l={lsn}            ; copy of the sink cascode, ND sits at the sinks' drain level
 XND ND NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; NMOS diode unit, 128 um2 for 0.35 % matching
 XCNG NG VSS cap_cmim w=20u l=20u                           ; holds the sink gates against drain kicks
 
@@ -34,11 +34,11 @@ XSD VSS GAB T VDD sg13_lv_pmos w={wsp} l={lsp}             ; to dump
 * Both sinks run from RESEN to their own trip, so the main one nets I/2 up while it charges.
 * The switch node follows the capacitor the whole time, so it adds to both slopes alike.
 XNS YM NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; main sink, one unit
-XNC ZM VNC YM VSS sg13_lv_nmos w=4u l=0.5u             ; static cascode holds YM at ND
+XNC ZM VNC YM VSS sg13_lv_nmos w={wsn} l={lsn}             ; static cascode holds YM at ND; 4/0.5 um gives the sink about 5 Mohm
 XNW CAP HM ZM VSS sg13_lv_nmos w=1u l=0.13u                ; to the capacitor
 XNWD VDD HMB ZM VSS sg13_lv_nmos w=1u l=0.13u              ; dump keeps the sink running
 XNSR YR NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4       ; replica sink
-XNCR ZR VNC YR VSS sg13_lv_nmos w=4u l=0.5u              ; replica, as the main cascode
+XNCR ZR VNC YR VSS sg13_lv_nmos w={wsn} l={lsn}              ; replica, as the main cascode
 XNWR CAPR HR ZR VSS sg13_lv_nmos w=1u l=0.13u                ; replica, as the main switch
 XNWDR VDD HRB ZR VSS sg13_lv_nmos w=1u l=0.13u               ; replica, as the main dump
 XSXR CAPR VDD VDD VDD sg13_lv_pmos w={wsp} l={lsp}         ; off copy of the main's charge switch
