@@ -105,12 +105,15 @@ xcore vdd 0 clk startb stopb iref range trim0 trim1 trim2 trim3 trim4 ring gate
 
 
 def body(corner, code, cycles, name="converter"):
+    # The transient starts from the operating point. Started from zero volts (uic), the
+    # amplifiers' level dividers and switch biases on their MIM capacitors were still settling
+    # 80 ns in (tt, fine): no amplifier output rose and the later stages returned nothing.
     return circuit(corner, code, cycles) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
-tran 50p {length(corner, cycles):.5e} uic
+tran 50p {length(corner, cycles):.5e}
 wrdata {name}.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
 print supply

@@ -25,10 +25,11 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
 The table below the hand table is written by `tools/results_table.py` from the last whole
-sign-off run, the clean-clone CI run of commit 7784337 (`.ci/run` with an empty HOME, which ended
-with SIGNOFF OPEN for both configurations and exit 0 in 75 minutes). The hand table holds `signoff sim` runs of the blocks of this commit (schematic,
-every one) with the line, trim, ta and cal benches; the cal figures come from the controller's
-RTL against the ring periods swept on transistors, a model of the closed loop.
+sign-off run, the clean-clone CI run named under it. The hand table holds `signoff sim` runs
+(schematic, every one): the line, trim and cal rows on the blocks of commit dbc80db, whose cells,
+bias and ring this commit does not change, and the TA rows on this commit's amplifier and select
+path. The cal figures come from the controller's RTL against the ring periods swept on
+transistors, a model of the closed loop.
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
@@ -37,8 +38,8 @@ RTL against the ring periods swept on transistors, a model of the closed loop.
 | ring against line (%) | +6.0 | +6.3 | +7.4 | +8.3 | +13.5 | +16.2 |
 | line Td at codes 0 / 16 / 31 (ps) | 67.7 / 61.8 / 60.0 | 44.7 / 40.4 / 39.1 | 33.4 / 29.8 / 28.7 | 319 / 194 / 150 | 199 / 122 / 97 | 189 / 99 / 75 |
 | line memory (%) | 0.002 | 0.003 | 0.004 | 1.47 | 1.90 | 2.87 |
-| TA gain | 1.982 | 2.666 | 2.803 | -0.18 | 1.789 | 2.202 |
-| TA offset after the head (cells) | -0.08 | -1.91 | -2.43 | -5.08 | -1.97 | -2.42 |
+| TA gain | 1.790 | 2.004 | 2.143 | 0.019 | 1.560 | 1.941 |
+| TA offset after the head (cells) | -0.72 | -1.73 | -2.50 | -7.23 | -1.16 | -1.15 |
 | calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
 The whole converter at tt (ramp bench, clean-clone CI run of commit 7784337, schematic) gave a

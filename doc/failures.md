@@ -400,6 +400,20 @@ offset after stage 1 is then about 2 x 1.0 + 4.3 - 6 = +0.3 cells in the fine ra
 2 x 2.2 + 5.4 - 6 = +3.8 cells in the coarse range. The cure is in the cell: an inner node
 small against the output, as the architecture asks.
 
+### The whole-converter run started from zero volts
+
+The ramp bench's converter decks started their transient from zero volts (uic). A copy of one
+part with the stage nodes saved (tt, fine, schematic, 80 ns) showed that no amplifier output
+rose, no decision latch of any stage and no back-end bit changed, while stage 1's RESEN and FIRED
+came and went: the amplifiers' threshold and precharge dividers (4 and 15 uA) on their 0.6 pF
+MIM capacitors, and VON on 1.9 pF, were still settling, so no comparator tripped. Each part's
+first conversions returned code 23 (every later bit zero), and only stage 1's bit reached the
+code later in a part, which is how the ramp came to show codes 23, 39 and 55. An operating point
+of the same deck converges at tt in both ranges (dynamic gmin stepping, about 1.5 CPU-minutes),
+with VTH, VP and VON at their levels at time zero, so the converter runs now start from it. In
+the coarse range the logic sets RANGE after reset, and VON then moves to its coarse level on its
+1.9 pF; that settling is not measured yet.
+
 ## Trim timing windows sized for the nominal cell
 
 The trim bench's ring and line runs were sized from 40 ps and 160 ps cells. At the slow corner
