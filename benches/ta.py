@@ -99,9 +99,9 @@ def calibrate(corner, extra):
     td = (taps[6] - taps[2]) / 4
     enable = taps[0] - HEAD * td
 
-    # A held edge's position against the input width is not one straight line (the last cell
-    # is lighter and the held cells drift by their own amounts), so the offset is read at three
-    # aims, one in each decision interval, and interpolated between them.
+    # A held edge's position against the input width is not one straight line (the enables'
+    # kick moves a held edge by an amount that depends on where it stopped), so the offset is
+    # read at three aims, one in each decision interval, and interpolated between them.
     widths = [long] + [stop_width(taps, td, aim) for aim in AIMS]
     wave = simulate(corner, extra, "ta_stop", "Time amplifier bench, stop positions", widths,
                     probes, len(AIMS) * WINDOW + 8.5e-9)

@@ -308,7 +308,10 @@ from RESEN).
        swing kept inside the switch's saturation at slow
      - DC check of the source against the sink over the capacitor's swing; ``ta`` gain at every
        corner
-     - Open, listed
+     - The charge units' drain sits under the saturated steering switch on VON, which acts as
+       their cascode, and the sink's cascodes are now 4/0.5 um. DC sweep of the capacitor node
+       (tt, fine, operating points): charge current 1.98 to 2.00 times the sink's from 0.40 to 0.66 V.
+       ``ta`` gain 2.004 at tt fine; the other corners miss (signoff/pending). Open, listed
    * - A3
      - The replica step is a fixed voltage and the comparator delay scales as 1/I, so at coarse
        fast a 4.5 Td residue ends stage 2's input at about 10.7 ns, after its window closes

@@ -34,7 +34,7 @@ XSD VSS GAB T VDD sg13_lv_pmos w={wsp} l={lsp}             ; to dump
 * Both sinks run from RESEN to their own trip, so the main one nets I/2 up while it charges.
 * The switch node follows the capacitor the whole time, so it adds to both slopes alike.
 XNS YM NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4        ; main sink, one unit
-XNC ZM VNC YM VSS sg13_lv_nmos w={wsn} l={lsn}             ; static cascode holds YM at ND; 4/0.5 um gives the sink about 5 Mohm
+XNC ZM VNC YM VSS sg13_lv_nmos w={wsn} l={lsn}             ; static cascode holds YM at ND; 4/0.5 um gives the sink about 8 Mohm
 XNW CAP HM ZM VSS sg13_lv_nmos w=1u l=0.13u                ; to the capacitor
 XNWD VDD HMB ZM VSS sg13_lv_nmos w=1u l=0.13u              ; dump keeps the sink running
 XNSR YR NG VSS VSS sg13_lv_nmos w={wnu} l={lnu} ng=4       ; replica sink
@@ -99,14 +99,14 @@ XD4 VDD VSS D3 D4 TD4 VDD VSS VSS VDD VBN VBP tdc_cell       ; window cell four
 
 * CHARGE SWITCH DRIVERS
 * Full-rail gates make the window, and one inverter a side referred to VON sets the switch
-* level, so each switch gate moves through a single NMOS with no stack and no Miller kick.
+* level, so each switch gate moves through a single NMOS, not a stack of two.
 * GA takes RB and GAB takes RESENB, one gate later, so at the start the capacitor switch
 * opens before the dump switch closes. At the close D4 leads TD4 by the tap's delay, so both
 * switches are off for about 15 ps and T rises a few millivolts, which the dump then takes.
 XGAX GAX RB D4 VDD VSS sg13g2_and2_1                        ; high while charging
 XGBX GBX RESENB TD4 VDD VSS sg13g2_or2_1                    ; low while charging
 XGAP GA GAX VDD VDD sg13_lv_pmos w=1u l=0.13u               ; switch off at VDD
-XGAN GA GAX VON VSS sg13_lv_nmos w=2u l=0.13u               ; to VON in about 40 ps
+XGAN GA GAX VON VSS sg13_lv_nmos w=2u l=0.13u               ; to VON; 6 um lowered the gain to 1.82
 XGBP GAB GBX VDD VDD sg13_lv_pmos w=1u l=0.13u              ; dump off at VDD
 XGBN GAB GBX VON VSS sg13_lv_nmos w=2u l=0.13u              ; as the capacitor side
 

@@ -67,7 +67,9 @@ def spiceinit(folder):
     missing = [name for name in OSDI if not (kit / name).is_file()]
     if missing:
         raise BenchError(f"compiled device models missing in {kit}: {missing}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    # wrdata prints nine digits by default, which at 180 ns cannot tell femtosecond steps apart,
+    # so a waveform read back would show time standing still; fifteen digits keep it increasing.
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"] + [f"osdi {kit / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -25,7 +25,11 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
 The table below the hand table is written by `tools/results_table.py` from the last whole
-sign-off run, the clean-clone CI run named under it. The hand table holds `signoff sim` runs
+sign-off run, the clean-clone CI run of commit 7c93444 (`.ci/run` with an empty HOME), which
+ended with SIGNOFF FAIL for tdc and exit 2: the power row missed and the cal bench could not
+read one sweep at fast coarse (doc/failures.md). After that run the power row was added to
+signoff/pending and the benches print more digits; CI has not been rerun on them. The hand
+table holds `signoff sim` runs
 (schematic, every one): the line, trim and cal rows on the blocks of commit dbc80db, whose cells,
 bias and ring this commit does not change, and the TA rows on this commit's amplifier and select
 path. The cal figures come from the controller's RTL against the ring periods swept on
@@ -42,11 +46,13 @@ transistors, a model of the closed loop.
 | TA offset after the head (cells) | -0.72 | -1.73 | -2.50 | -7.23 | -1.16 | -1.15 |
 | calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
-The whole converter at tt (ramp bench, clean-clone CI run of commit 7784337, schematic) gave a
-supply power of 1.72 mW in the fine range and 1.43 mW in the coarse range, a code gain of 0.355
-(fine) and 0.386 (coarse), 18.7 and 19.4 LSB from the best-fit line, three and two falling steps,
-and five wrong end cases in each range, in 99 and 90 CPU-minutes. The amplifier's gain sigma over
-mean is 9.0 % over 30 fixed-seed samples at tt fine in the same run.
+The whole converter at tt (ramp bench, clean-clone CI run of commit 7c93444, schematic), now
+started from the operating point, gave a code gain of 1.002 in the fine range with codes far
+from the line (25.4 LSB, six falling steps, two wrong end cases) and 0.841 in the coarse range
+(17.4 LSB, one falling step, five wrong end cases), and a supply power of 2.26 mW (fine, over
+the 2 mW limit) and 1.95 mW (coarse). The earlier runs, started from zero volts, fired no amplifier
+for most of each run, so their 1.72 mW was not the converter's power (doc/failures.md). The amplifier's
+gain sigma over mean over 30 fixed-seed samples at tt fine is in the table below.
 The simulation options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
@@ -58,19 +64,19 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.4651 | ps | slow coarse=0 | 4.1357 | 7.4651 | missed on the schematic |
-| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 16.898 | ps | fast coarse=1 | 16.898 | 18.819 | missed on the schematic |
-| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 | -0.18112 |  | slow coarse=1 | -0.18112 | 2.8026 | missed on the schematic |
-| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.090337 |  | tt coarse=0, sigma/mean of 30 samples | 0.090337 | 0.090337 | missed on the schematic |
-| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.35501 |  | tt coarse=0 | 0.35501 | 0.38603 | missed on the schematic |
+| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.4649 | ps | slow coarse=0 | 4.1357 | 7.4649 | missed on the schematic |
+| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 16.921 | ps | fast coarse=1 | 16.921 | 18.82 | missed on the schematic |
+| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 | 0.018769 |  | slow coarse=1 | 0.018769 | 2.1434 | missed on the schematic |
+| Time-amplifier gain mismatch, sigma over mean | at most 0.01 |  |  |  |  |  | not measured |
+| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.84099 |  | tt coarse=1 | 0.84099 | 1.0017 | missed on the schematic |
 | Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
 | Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
 | Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
-| Supply power at 100 MS/s, fine range | at most 2 | 1.7243 | mW | tt coarse=0 | 1.7243 | 1.7243 | met on the schematic |
+| Supply power at 100 MS/s, fine range | at most 2 | 2.26 | mW | tt coarse=0 | 2.26 | 2.26 | missed on the schematic |
 | Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
 | Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
-| Calibrated code against the best code of a full sweep | at most 1 | 0 |  | slow coarse=0 | 0 | 0 | met on the schematic |
-| Search steps from reset to a held code | at least 5, at most 5 | 5 |  | slow coarse=0 | 5 | 5 | met on the schematic |
+| Calibrated code against the best code of a full sweep | at most 1 |  |  |  |  |  | not measured |
+| Search steps from reset to a held code | at least 5, at most 5 |  |  |  |  |  | not measured |
 | DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
 | INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
 | Single-shot noise, fine range, .noise estimate in the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
@@ -79,21 +85,21 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 16.125 | % | fast coarse=1 | 5.9668 | 16.125 | missed on the schematic |
+| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 15.897 | % | fast coarse=1 | 5.9671 | 15.897 | missed on the schematic |
 | Line cell delay against the time since enable, 0.3 to 5 ns (T9) | at most 1 | 2.8745 | % | fast coarse=1 | 0.002426 | 2.8745 | missed on the schematic |
-| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 | -5.0829 |  | slow coarse=1 | -5.0829 | -0.079117 | missed on the schematic |
-| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 | 12.183 |  | slow coarse=1 | 1.3263 | 12.183 | missed on the schematic |
-| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 | 2.288 |  | slow coarse=0 | 0.21426 | 2.288 | missed on the schematic |
+| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 | -7.2312 |  | slow coarse=1 | -7.2312 | -0.72178 | missed on the schematic |
+| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 | 10.37 |  | slow coarse=1 | 0.34601 | 10.37 | missed on the schematic |
+| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 | 1.1562 |  | tt coarse=1 | 0.11573 | 1.1562 | missed on the schematic |
 | Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
 | Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 60.03 | ps | slow coarse=0 | 60.03 | 60.03 | missed on the schematic |
 | Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 33.432 | ps | fast coarse=0 | 33.432 | 33.432 | missed on the schematic |
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1201 | 3584 |
-| ramp | 5931 | 11356 |
-| ta | 487 | 9774 |
-| trim | 294 | 1525 |
+| cal | 1567 | 2868 |
+| ramp | 8421 | 16663 |
+| ta | 657 | 13930 |
+| trim | 397 | 1886 |
 
 ### tdc_stage
 
@@ -105,7 +111,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 467 | 1778 |
+| ta | 672 | 2563 |
 
 <!-- results end -->
 

@@ -244,6 +244,14 @@ then reads 1827.4 ps, but the code after a carry still reads up to one code slow
 1702.1 ps, code 9 at 1710.1 ps). The controller in the loop waits 80 ns, so it does not see
 this. Settling every code fully would take about 26 CPU-minutes a run.
 
+### A sweep file with time standing still
+
+In the clean-clone CI run of commit 7c93444 the cal bench failed at fast coarse: its sweep at
+code 16 took femtosecond steps near 181 ns, and wrdata's default nine digits printed two of them
+as the same time, which the waveform reader rejects as time that does not increase. The benches'
+.spiceinit now sets fifteen digits (tdc/bench.py). The cal bench at fast coarse has not been
+rerun to the end on this change within the session.
+
 ### No operating point at the slow corner
 
 The cal bench fails at slow in both ranges, because the stage with its bias has no operating
@@ -363,8 +371,8 @@ of 6/2 um instead of 2/1 um lowered the fitted gain to 1.82 (kept 2/1 um).
 
 A DC sweep of the main capacitor's node with the window open and closed (operating point, tt,
 fine) gave a charge current 2.00 times the sink's at 0.40 V but 1.97 times at 0.48 V: the sink's
-cascode (2/0.2 um) had too little gain over a sink near triode, about 0.57 Mohm. Cascodes of
-4/0.5 um give about 5 Mohm, and the ratio is 1.99 from 0.40 to 0.66 V.
+cascode (2/0.2 um) had too little gain over a sink near triode, about 0.6 to 0.8 Mohm. Cascodes
+of 4/0.5 um give about 8 Mohm, and the ratio is 1.98 to 2.00 from 0.40 to 0.66 V.
 
 ### Drift from window to window on the block bench
 
@@ -413,6 +421,12 @@ of the same deck converges at tt in both ranges (dynamic gmin stepping, about 1.
 with VTH, VP and VON at their levels at time zero, so the converter runs now start from it. In
 the coarse range the logic sets RANGE after reset, and VON then moves to its coarse level on its
 1.9 pF; that settling is not measured yet.
+
+With the runs started from the operating point, the clean-clone CI run of commit 7c93444 gave a
+code gain of 1.002 at tt fine, the first in which the later stages return bits, but codes far
+from the line (25.4 LSB, six falling steps), and a supply power of 2.26 mW against the 2 mW
+limit. The 1.72 mW of the earlier runs was measured while the amplifiers did not fire for most of
+each run, so it was not the converter's power; the amplifiers' share is not split out yet.
 
 ## Trim timing windows sized for the nominal cell
 
