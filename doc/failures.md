@@ -399,10 +399,11 @@ Seven stops near tap 8 in one run (ta bench deck, tt, schematic) timed the resid
 held levels of the taps. In the fine range a stop that leaves cell 8's output at 0.47 V, just
 short of its tap's threshold, still gave a residue of 1.1 Td, and one step further (0.63 V)
 gave zero, so no residue between 0 and about 1 Td reaches the amplifier. In the coarse range
-cell 8 held at 0.53 V gave 2.2 Td (270 ps). While the line is held, the node between the gated
-cell's inverter and its switch (about as large as the output's load: a 16 um switch drain and a
-4 um inverter source) shares its charge with the partly switched output; on restart the starve
-current has to recharge it before the output moves on. The select replica cannot follow this,
+cell 8 held at 0.53 V gave 2.2 Td (270 ps). The likely cause, not probed yet: while the line is
+held, the node between the gated cell's inverter and its switch (about as large as the output's
+load: a 16 um switch drain and a 4 um inverter source) shares its charge with the partly
+switched output, and on restart the starve current has to recharge it before the output moves
+on. The select replica cannot follow this,
 because it depends on the range and on how far the held cell had switched. The converter's
 offset after stage 1 is then about 2 x 1.0 + 4.3 - 6 = +0.3 cells in the fine range and
 2 x 2.2 + 5.4 - 6 = +3.8 cells in the coarse range. The cure is in the cell: an inner node
