@@ -6,7 +6,7 @@
 XS4 F4 T3 VSS TAP4 VDD VSS sg13g2_nor3_1      ; D = 00 selects tap 4, whatever T5
 XS6 F6 T3N T5 TAP6 VDD VSS sg13g2_nor3_1      ; D = 01 selects tap 6
 XS8 F8 VSS T5N TAP8 VDD VSS sg13g2_nor3_1     ; D = 10 selects tap 8, whatever T3
-XF FS F4 F6 F8 VDD VSS sg13g2_or3_1
+XF FS F4 F6 F8 VDD VSS sg13g2_or3_1               ; smallest, one gate load, as in the replica
 XFG FIRED RESUME FS VDD VSS sg13g2_and2_1     ; a tap passed before RESUME gives a zero residue
 
 * REPLICA
