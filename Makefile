@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy clean
+.PHONY: all run test signoff check ramp-corners cal accuracy hold clean
 
 all: cosim
 
@@ -44,6 +44,12 @@ cal: cosim
 accuracy: cosim
 	signoff sim records/accuracy.toml accuracy --corner $(CORNER) --at coarse=$(COARSE) --samples 0
 	$(PYTHON) tools/accuracy_table.py
+
+# Residue of a held and restarted line against its stop position, both ranges
+hold: cosim
+	for coarse in 0 1; do \
+	  signoff sim records/hold.toml hold --corner $(CORNER) --at coarse=$$coarse --samples 0; \
+	done
 
 clean:
 	rm -rf build

@@ -6,9 +6,9 @@ case, severity, the fix we adopted and the test or run that covers it, and its s
 first circuit. R1 to R11 come from the first review, S1 to S4 from a second reading of the plan,
 C1 to C5 from a review of the plan as this circuit changed it (the VBT output, the three-high
 cell, the window timing, the count targets, the replica comparator and the CI scope), T1 to T9
-and V1 to V6 from a review of the first circuit and of the plan changed after it, and A1 onwards
+and V1 to V6 from a review of the first circuit and of the plan changed after it, A1 onwards
 from a review of the rebuilt time amplifier (a charge window timed by cells, both sinks running
-from RESEN).
+from RESEN), and H1 from the measurement of a held and restarted line.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +214,7 @@ from RESEN).
        aims, lets the first window settle unmeasured and alternates large and small residues.
        With RESEN from a replica of the select path (A1), residues of 1.1 to 4.5 Td and zero
        reach the amplifier at tt fine; none between zero and about 1 Td (fine) or 2 Td (coarse),
-       because a held edge restarts late (the cell's inner node, doc/failures.md). Open, listed
+       because a held edge does not restart where it stopped (H1). Open, listed
        with the offset rows
    * - T7
      - The count targets carried the ring-to-line ratio measured at tt
@@ -298,7 +298,8 @@ from RESEN).
      - Built: RESEN leaves through a replica of the selected path (restart inverter on ENB,
        tap-sized inverter, nor3, or3, and2 on RESUME), FIRED through the same and2, and the
        window's drivers are full-rail gates with one inverter on VON. A held edge still restarts
-       about 1 Td (fine) to 2.2 Td (coarse) after the replica, which the replica cannot follow.
+       about 1 Td (fine) to 2.2 Td (coarse) after the replica, which the replica cannot follow
+       (H1).
        Open, listed
    * - A2
      - The gain is a PMOS-to-NMOS current ratio and the PMOS source has no cascode: 16/2 um
@@ -337,3 +338,17 @@ from RESEN).
        input devices
      - Mismatch run of ``ta`` at coarse fast: offset within 0.5 cell
      - Open, listed
+   * - H1
+     - A held line does not continue where it stopped: the switches' channel charge pushes
+       partly switched outputs on at the stop and back at the restart, so no residue between 0
+       and about 1 cell (fine) or 2 cells (coarse) reaches the amplifier, and the fine range's
+       residue steps with a period of two cells
+     - serious
+     - Return the switch charge (devices whose gates move the other way) within the supply
+       power and the fine cell's speed, or change the plan; find the fine range's steps (not the
+       enable's slew: stronger drivers made them steeper)
+     - ``make hold`` at tt in both ranges: dead zone within a quarter cell, slopes near 1
+     - Measured, doc/failures.md: the kept cell leaves 1.15 (fine) and 1.91 (coarse) cells of
+       dead zone; half-width dummies close it (0.23 and 0.25) at 1.6 times a stage cycle's
+       energy, half-width switches with dummies at the kept energy slow the fine cell to 44.3 ps
+       at tt. Not adopted. Open, listed

@@ -131,14 +131,17 @@ the inverter device and the starve device, so the starve gates stay on VBN and V
 set the inner node on the side that fires next during the reset. Every enable edge switches the
 gates of all the switches in the converter, so their width is held to what the fine range needs
 at tt. The closing cell (`tdc_close`) shares its starve devices between a line front and a ring
-front.
+front. A held line does not yet continue where it stopped: the switches' channel charge
+pushes partly switched outputs on at the stop and back at the restart, which leaves a dead zone
+of about one cell (fine) to two (coarse) below the residues that reach the amplifier (`make
+hold`, review H1, doc/failures.md).
 
 The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a mirror of the trimmed
 sum that is divided by three in the fine range and by four in the coarse range, because its
 mirrors run all the time and set most of the supply power. Its main and replica capacitors rest on a
 precharge level until RESEN. From RESEN each is discharged by one sink unit until its own
 comparator trips, and the main one also takes two source units during a charge window that
-closes three always-enabled cells after the selected tap fires. The output runs from the
+closes four always-enabled cells after the selected tap fires. The output runs from the
 replica's trip to the main one's, which is twice the window, so both comparator delays cancel.
 A tripped capacitor is clamped until the next conversion, so the stage has one operating point.
 
@@ -152,7 +155,7 @@ A tripped capacitor is clamped until the next conversion, so the stage has one o
   gates stay on VBN and VBP and no gating charge is drawn from the bias.
 - The reset pulse starts one delay gate after the phase rises, so START is accepted from
   1.5 ns after CLK rises, and t_dec is about 1 ns so the next stage's window is open first.
-- The amplifier's fixed part D is made by extending the charge window by three cells, not by
+- The amplifier's fixed part D is made by extending the charge window by four cells, not by
   holding the main discharge, and both discharges start at RESEN. This needs half the cells
   and ends a coarse output about 0.5 ns earlier. The change was reviewed (doc/design_review.rst,
   rows A1 onwards).
@@ -177,4 +180,6 @@ what CI runs):
 
 `make cal` runs the closed calibration loop on transistors at the slow and fast corners, which
 is too long for CI. `make accuracy` compares the simulation options on six converter cycles
-against trap at reltol 1e-5 and writes doc/accuracy.md.
+against trap at reltol 1e-5 and writes doc/accuracy.md. `make hold` stops a line of gated cells
+at 21 positions, restarts it and prints the residue against the stop position in both ranges
+(`CORNER=tt` by default; doc/failures.md, review H1).

@@ -393,21 +393,72 @@ to 4.3 Td fine, 5.4 Td coarse). Lines of three head cells and the closing cell w
 against it and given up once the held edge's late restart (below) was measured, because that
 restart adds about 2 Td (fine) to every output, and the five head cells fit the sum.
 
-### A held edge restarts late
+### A held edge jumps at the stop and at the restart
 
 Seven stops near tap 8 in one run (ta bench deck, tt, schematic) timed the residue against the
 held levels of the taps. In the fine range a stop that leaves cell 8's output at 0.47 V, just
 short of its tap's threshold, still gave a residue of 1.1 Td, and one step further (0.63 V)
 gave zero, so no residue between 0 and about 1 Td reaches the amplifier. In the coarse range
-cell 8 held at 0.53 V gave 2.2 Td (270 ps). The likely cause, not probed yet: while the line is
-held, the node between the gated cell's inverter and its switch (about as large as the output's
-load: a 16 um switch drain and a 4 um inverter source) shares its charge with the partly
-switched output, and on restart the starve current has to recharge it before the output moves
-on. The select replica cannot follow this,
-because it depends on the range and on how far the held cell had switched. The converter's
-offset after stage 1 is then about 2 x 1.0 + 4.3 - 6 = +0.3 cells in the fine range and
-2 x 2.2 + 5.4 - 6 = +3.8 cells in the coarse range. The cure is in the cell: an inner node
-small against the output, as the architecture asks.
+cell 8 held at 0.53 V gave 2.2 Td (270 ps). The converter's offset after stage 1 is then about
+2 x 1.0 + 4.3 - 6 = +0.3 cells in the fine range and 2 x 2.2 + 5.4 - 6 = +3.8 cells in the
+coarse range.
+
+`make hold` (benches/hold.py, records/hold.toml) now measures this on its own: a line of 15
+cells on the stage's enable driver pair (buf_4, then buf_16 for EN and inv_16 for ENB), trim
+code 16, stopped at 21 positions a quarter cell apart, held for 3 ns and restarted, with trap
+at reltol 1e-5. The dead zone is the smallest residue of a stop whose tap had not fired before
+the restart (a quarter cell or less when the edge continues where it stopped); the slopes are
+residue against stop position between neighbouring stops (1 when it does).
+
+| Cell (NMOS switch / PMOS switch, dummies) | Range | Td (ps) | Dead zone (cells) | Slope, least / greatest |
+|---|---|---|---|---|
+| kept: 8 / 16 um, none | fine | 40.3 | 1.15 | 0.33 / 2.00 |
+| kept | coarse | 122.3 | 1.91 | 0.11 / 2.26 |
+| 8 / 16 um, half-width dummies on both nodes of each switch | fine | 40.0 | 0.23 | 0.27 / 2.79 |
+| the same | coarse | 94.6 | 0.25 | 0.65 / 1.75 |
+| 4 / 8 um, 2 / 4 um dummies on both nodes | fine | 45.6 | 0.17 | 0.37 / 2.23 |
+| the same | coarse | 129.8 | 0.33 | 0.61 / 1.38 |
+
+(`signoff sim records/hold.toml hold`, tt, schematic; the variants ran on copies of
+spice/tdc_cell.sp with only the switches and dummies changed.)
+
+The cause is the switches' channel charge. A plain deck of the same line on two driver pairs
+(tt, coarse, code 16, stop about two cells before tap 8, node voltages saved) shows it: at the stop, ENB rising
+lifted the PMOS stack node of cell 7 to 1.47 V and EN falling pulled cell 8's NMOS node to
+-0.11 V, and every partly switched output moved on (cell 7's falling output from 1.21 to 0.42 V
+within 100 ps). At the restart it ran the other way: EN rising lifted cell 8's NMOS nodes to 0.32
+and 0.33 V (from 0 and 0.12 V) and ENB falling pulled its PMOS starve node from 1.20 to 0.86 V, and the partly
+switched outputs stepped back (cell 6's from 1.06 to 0.93 V) until the starve current had
+recharged the stack. A tap that the stop pushes over its threshold stays over it; one left just
+short is held back at the restart by about a cell. The node voltages do not bear out the earlier
+guess (the inverter-side node sharing its charge with the held output) as the main part. Dummy devices whose
+gates move the other way return the charge and close the dead zone in both ranges, which
+confirms the cause.
+
+The ta bench on the cell with half-width dummies (`signoff sim signoff/tdc.toml ta` on the same
+copy, tt, schematic) reached the amplifier with residues of 0 and 0.78 to 4.24 Td in the fine
+range (gain 2.007; the kept cell's run gave 0 and 1.08 to 4.48 Td) and 0 and 1.48 to 3.19 Td in
+the coarse range (gain 1.667 against 1.560; the non-zero residues alone fit a slope of 1.86, so
+the coarse amplifier still misses its gain with the dead zone closed).
+
+Neither variant is adopted. Both dummies add the switches' gate charge again: a stage cycle of a
+16-cell line (plain deck as in the supply-power section below, tt, fine, code 16) took 5.07 pJ
+against 3.23 pJ for the kept cell, about 0.6 mW more for the converter if scaled as in that
+section (2.0 mW for 5.7 pJ a stage cycle), with the supply power already over its limit in the fine range. Half-width
+switches with dummies of half their width cost 3.51 pJ, but at tt, fine, code 31 the cell slows from
+39.0 to 44.3 ps (plain deck), and 43.5 ps with the fine diode narrowed from 0.42 to 0.30 um for
+more current, because the cell is at its speed limit there: the fine LSB would be 5.5 ps at tt.
+The cell's speed, the hold and the supply power pull against each other here, which is a
+question for the plan (the architecture's section on the gated cell asks for a small inner node,
+not for compensated switches).
+
+The fine range also shows a staircase of period two cells (slopes 0.27 to 2.79 with the
+dummies) whose cause is not found yet. The enable edges are slow against a fine cell: ENB, on one
+inv_16 for the 15 PMOS switches, takes 122 ps from 10 to 90 % at the stop and 116 ps at the
+restart, EN 57 and 79 ps, and the two cross mid-rail within 9 to 21 ps of each other (plain
+deck, tt, fine, code 31). The slow edges are not the cause: the kept cell on a buf_8 driving two
+buf_16 for EN and four inv_16 for ENB (a copy of the hold bench) gave a steeper staircase, slopes
+0.12 to 3.13, and a dead zone of 1.12 cells (`signoff sim records/hold.toml hold`, tt, fine).
 
 ### The whole-converter run started from zero volts
 
