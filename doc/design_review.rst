@@ -230,11 +230,10 @@ from RESEN), and H1 from the measurement of a held and restarted line.
      - ``cal`` bench in CI at slow and fast, or the controller against the swept ring as a model
      - cal rows in CI
      - Back in CI as a model: the controller's RTL in Verilator against the ring periods swept on
-       transistors in the same run. ``cal_error`` 0 and ``cal_steps`` 5 at slow in both ranges;
-       at fast fine the search ends two codes from the best (the trim step there is 2 %, not
-       7 %), and the fast coarse sweep stops on its lap check (schematic). A run takes 7 to 26
-       CPU-minutes, over the 15-minute budget. The closed loop on transistors is the record
-       ``make cal``, not run in full. Open, listed
+       transistors in the same run. ``cal_error`` 0 and ``cal_steps`` 5 at slow and fast in
+       both ranges (clean-clone CI run of commit 34b4421, schematic). A run takes 10 to 27
+       CPU-minutes (the coarse sweeps 27), over the 15-minute budget. The closed loop on
+       transistors is the record ``make cal``, not run in full. Open for the CPU, listed
    * - T9
      - A three-high cell's delay depends on when it last saw current (160 to 62 ps at tt on the
        coarse current)

@@ -25,15 +25,13 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
 The table below the hand table is written by `tools/results_table.py` from the last whole
-sign-off run, the clean-clone CI run of commit 7c93444 (`.ci/run` with an empty HOME), which
-ended with SIGNOFF FAIL for tdc and exit 2: the power row missed and the cal bench could not
-read one sweep at fast coarse (doc/failures.md). After that run the power row was added to
-signoff/pending and the benches print more digits; CI has not been rerun on them. The hand
-table holds `signoff sim` runs
-(schematic, every one): the line, trim and cal rows on the blocks of commit dbc80db, whose cells,
-bias and ring this commit does not change, and the TA rows on this commit's amplifier and select
-path. The cal figures come from the controller's RTL against the ring periods swept on
-transistors, a model of the closed loop.
+sign-off run, the clean-clone CI run of commit 34b4421 (`.ci/run` with an empty HOME), which
+ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0: every row that is not met is listed in
+signoff/pending, and the cal rows are met. Later commits change only docs and the pending
+reasons. The hand table holds `signoff sim` runs (schematic, every one): the line, trim and cal
+rows on the blocks of commit dbc80db, whose cells, bias and ring are unchanged since, and the TA
+rows on the present amplifier and select path. The cal figures come from the controller's RTL
+against the ring periods swept on transistors, a model of the closed loop.
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
@@ -46,7 +44,8 @@ transistors, a model of the closed loop.
 | TA offset after the head (cells) | -0.72 | -1.73 | -2.50 | -7.23 | -1.16 | -1.15 |
 | calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
-The whole converter at tt (ramp bench, clean-clone CI run of commit 7c93444, schematic), now
+The whole converter at tt (ramp bench, clean-clone CI runs of commits 7c93444 and 34b4421, the
+same figures, schematic), now
 started from the operating point, gave a code gain of 1.002 in the fine range with codes far
 from the line (25.4 LSB, six falling steps, two wrong end cases) and 0.841 in the coarse range
 (17.4 LSB, one falling step, five wrong end cases), and a supply power of 2.26 mW (fine, over
@@ -75,8 +74,8 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Supply power at 100 MS/s, fine range | at most 2 | 2.26 | mW | tt coarse=0 | 2.26 | 2.26 | missed on the schematic |
 | Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
 | Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
-| Calibrated code against the best code of a full sweep | at most 1 |  |  |  |  |  | not measured |
-| Search steps from reset to a held code | at least 5, at most 5 |  |  |  |  |  | not measured |
+| Calibrated code against the best code of a full sweep | at most 1 | 0 |  | slow coarse=0 | 0 | 0 | met on the schematic |
+| Search steps from reset to a held code | at least 5, at most 5 | 5 |  | slow coarse=0 | 5 | 5 | met on the schematic |
 | DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
 | INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
 | Single-shot noise, fine range, .noise estimate in the model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
@@ -96,10 +95,10 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1567 | 2868 |
-| ramp | 8421 | 16663 |
-| ta | 657 | 13930 |
-| trim | 397 | 1886 |
+| cal | 1646 | 4645 |
+| ramp | 8521 | 16894 |
+| ta | 660 | 14467 |
+| trim | 395 | 1873 |
 
 ### tdc_stage
 
@@ -111,7 +110,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 672 | 2563 |
+| ta | 683 | 2609 |
 
 <!-- results end -->
 

@@ -249,8 +249,8 @@ this. Settling every code fully would take about 26 CPU-minutes a run.
 In the clean-clone CI run of commit 7c93444 the cal bench failed at fast coarse: its sweep at
 code 16 took femtosecond steps near 181 ns, and wrdata's default nine digits printed two of them
 as the same time, which the waveform reader rejects as time that does not increase. The benches'
-.spiceinit now sets fifteen digits (tdc/bench.py). The cal bench at fast coarse has not been
-rerun to the end on this change within the session.
+.spiceinit now sets fifteen digits (tdc/bench.py). With it the cal bench ran to the end at slow
+and fast in both ranges in the clean-clone CI run of commit 34b4421 (code error 0, 5 steps).
 
 ### No operating point at the slow corner
 
@@ -434,6 +434,17 @@ short is held back at the restart by about a cell. The node voltages do not bear
 guess (the inverter-side node sharing its charge with the held output) as the main part. Dummy devices whose
 gates move the other way return the charge and close the dead zone in both ranges, which
 confirms the cause.
+
+The same runs show where the error sits. Tap 12, four cells on, crossed exactly 4.00 cells
+after tap 8 for every stop that restarted tap 8, so the edge runs at its normal speed once the
+line has restarted, and the error is made in the cells that were switching when the line
+stopped. For the stops within about a cell of tap 8, tap 8 fired during the hold, while tap 12
+still crossed 5.0 to 4.4 cells after the restart, in line with the stops farther back: the
+stop pushes cell 8's output over its threshold, but the edge that the line carries on with is
+still about a cell short of it (kept cell, fine, the run of the table above).
+The inner-node clamps are not part of it: the kept cell with both clamps taken out gave the same
+figures (fine, tt: dead zone 1.16 cells, slopes 0.33 to 1.98; `signoff sim records/hold.toml
+hold` on a copy).
 
 The ta bench on the cell with half-width dummies (`signoff sim signoff/tdc.toml ta` on the same
 copy, tt, schematic) reached the amplifier with residues of 0 and 0.78 to 4.24 Td in the fine
