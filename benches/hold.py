@@ -11,7 +11,7 @@ from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run
 from tdc.search import print_figures
 from tdc.waveform import crossings, edge_time
 
-CELLS = 15        # the stage's head, closing cell and eight cells share one driver pair
+CELLS = 15        # as many switch gates as the stage's driver pair carries (spice/tdc_stage.sp)
 LAUNCH = 6.3e-9   # edge launched 5.3 ns after the enable, as in the line bench
 HOLD = 3e-9       # about the stage's hold from the window's close to RESUME
 STEP = 0.25       # stop positions a quarter cell apart
