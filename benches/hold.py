@@ -13,7 +13,7 @@ from tdc.waveform import crossings, edge_time
 
 CELLS = 15        # as many switch gates as the stage's driver pair carries (spice/tdc_stage.sp)
 LAUNCH = 6.3e-9   # edge launched 5.3 ns after the enable, as in the line bench
-HOLD = 3e-9       # about the stage's hold from the window's close to RESUME
+HOLD = 3e-9       # shorter than the stage's longest hold, 4.9 ns (review R11)
 STEP = 0.25       # stop positions a quarter cell apart
 SPAN = 5.0        # from five cells before tap 8 to the tap
 CODE = 16
@@ -35,7 +35,6 @@ def body(corner, name, stop):
         # polarity alternates; the reset pins as in the stage
         rn, rp = ("0", "rstb") if k % 2 else ("rst", "vdd")
         cells.append(f"x{k} vdd 0 a{k - 1} a{k} t{k} en enb {rn} {rp} vbn vbp tdc_cell")
-    half = vdd / 2
     return f"""
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u

@@ -349,5 +349,5 @@ from RESEN), and H1 from the measurement of a held and restarted line.
      - ``make hold`` at tt in both ranges: dead zone within a quarter cell, slopes near 1
      - Measured, doc/failures.md: the kept cell leaves 1.15 (fine) and 1.91 (coarse) cells of
        dead zone; half-width dummies close it (0.23 and 0.25) at 1.6 times a stage cycle's
-       energy, half-width switches with dummies at the kept energy slow the fine cell to 44.3 ps
-       at tt. Not adopted. Open, listed
+       energy, half-width switches with dummies at 1.09 times slow the fine cell to 44.3 ps at
+       tt. Not adopted. Open, listed

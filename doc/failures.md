@@ -471,6 +471,13 @@ deck, tt, fine, code 31). The slow edges are not the cause: the kept cell on a b
 buf_16 for EN and four inv_16 for ENB (a copy of the hold bench) gave a steeper staircase, slopes
 0.12 to 3.13, and a dead zone of 1.12 cells (`signoff sim records/hold.toml hold`, tt, fine).
 
+### A trim bit on a floating node in the hold bench
+
+The first runs of benches/hold.py gave a coarse Td of 175 ps at code 16, against 122 ps from
+the line bench and a plain deck. The bench wrote the supply voltage (1.2) where a trim pin
+needed the supply node, so TRIM4 sat on a new, floating net named 1.2. The bench now ties each
+trim bit to vdd or 0, and gave 122.3 ps; the figures above are from the mended bench.
+
 ### The whole-converter run started from zero volts
 
 The ramp bench's converter decks started their transient from zero volts (uic). A copy of one
