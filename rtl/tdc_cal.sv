@@ -9,6 +9,7 @@ module tdc_cal #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       coarse,        // synchronised COARSE
+  input  logic       coarse_pin,    // COARSE as it stands, for the bypass reset only
   input  logic       cal_bypass,
   input  logic [4:0] trim_in,
   input  logic       q1,
@@ -163,17 +164,19 @@ module tdc_cal #(
 
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
+    // With the bypass the preloaded code and range are already on the pins during reset,
+    // so a bench's operating point holds them and the bias has settled when reset ends.
     if (!rst_n) begin
-      state        <= START;
+      state        <= cal_bypass ? DONE : START;
       timer        <= '0;
       bit_index    <= '0;
       second       <= 1'b0;
-      code_fine    <= '0;
-      code_coarse  <= '0;
-      range_coarse <= 1'b0;
+      code_fine    <= cal_bypass ? trim_in : 5'b00000;
+      code_coarse  <= cal_bypass ? trim_in : 5'b00000;
+      range_coarse <= cal_bypass & coarse_pin;
       ring         <= 1'b0;
       gate         <= 1'b0;
-      trim         <= '0;
+      trim         <= cal_bypass ? trim_in : 5'b00000;
       state_start  <= '0;
       wraps_start  <= '0;
     end else begin

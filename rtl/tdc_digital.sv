@@ -37,6 +37,8 @@ module tdc_digital #(
   logic                 ready;
   logic                 retune;
   logic [HOLD_BITS-1:0] hold;
+  logic                 range_held;
+  logic [4:0]           trim_held;
 
   // RESET SYNCHRONISER
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -64,22 +66,29 @@ module tdc_digital #(
     .clk          (CLK),
     .rst_n        (rst_n),
     .coarse       (coarse_sync[1]),
+    .coarse_pin   (COARSE),
     .cal_bypass   (CAL_BYPASS),
     .trim_in      (TRIM_IN),
     .q1           (Q1),
     .q0           (Q0),
-    .range_coarse (RANGE),
+    .range_coarse (range_held),
     .ring         (RING),
     .gate         (GATE),
-    .trim         (TRIM),
+    .trim         (trim_held),
     .ready        (ready),
     .retune       (retune)
   );
 
+  // PRELOADED CODE DURING RESET
+  // The registers take the preload only on a clock edge in reset, so the pins pass it on
+  // until then and an operating point found in reset already holds the code.
+  assign RANGE = (!rst_n && CAL_BYPASS) ? COARSE : range_held;
+  assign TRIM  = (!rst_n && CAL_BYPASS) ? TRIM_IN : trim_held;
+
   // HOLD-OFF AFTER RETUNE
   always_ff @(posedge CLK or negedge rst_n) begin
     if (!rst_n)
-      hold <= HOLD_BITS'(HOLD_CYCLES);
+      hold <= CAL_BYPASS ? '0 : HOLD_BITS'(HOLD_CYCLES);
     else if (retune)
       hold <= HOLD_BITS'(HOLD_CYCLES);
     else if (hold != 0)

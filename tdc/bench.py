@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -70,7 +71,23 @@ def spiceinit(folder):
     # wrdata prints nine digits by default, which at 180 ns cannot tell femtosecond steps apart,
     # so a waveform read back would show time standing still; fifteen digits keep it increasing.
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"] + [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    write_atomic(folder / ".spiceinit", "\n".join(lines) + "\n")
+
+
+def write_atomic(path, text):
+    """Write through a temporary file and a rename, so an ngspice starting in another thread
+    reads either the old file or the new one, never half of it."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 def kit_cells():

@@ -1,11 +1,13 @@
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 from tdc.bench import ROOT, BenchError, deck, measured, run, waveform
 from tdc.waveform import Waveform, sample_bus
 
 COSIM = ROOT / "build" / "cosim" / "tdc_cosim.so"
-WARMUP = 4        # cycles for reset, the range synchroniser and bias settling
+WARMUP = 2        # cycles for reset and its synchroniser, in which the bias settles
 LATENCY = 3       # CODE is registered three cycles after the START cycle
+RESET_END = 5e-9  # RST_N rises here; the synchroniser releases the logic two clock edges later
 START_AT = 1.5e-9
 EDGE = 30e-12
 
@@ -62,7 +64,8 @@ def edges(corner, cycles):
 
 
 def length(corner, cycles):
-    return (WARMUP + len(cycles) + LATENCY + 1) * corner.period
+    """Long enough to sample the last cycle's code 2 ns after the clock edge that registers it."""
+    return (WARMUP + len(cycles) + LATENCY) * corner.period + 3e-9
 
 
 def circuit(corner, code, cycles):
@@ -86,7 +89,7 @@ xstart startb startr vddd 0 sg13g2_buf_2
 vstop stops 0 pwl({stop})
 rstop stops stopr 50
 xstop stopb stopr vddd 0 sg13g2_buf_2
-vrst a_rst_n 0 pwl(0 0 15n 0 15.05n {vdd})
+vrst a_rst_n 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + 50e-12:.4e} {vdd})
 vcoarse a_coarse 0 {corner.coarse * vdd}
 vbypass a_bypass 0 {vdd}
 vt4 a_t4 0 {trim[4] * vdd}
@@ -104,25 +107,37 @@ xcore vdd 0 clk startb stopb iref range trim0 trim1 trim2 trim3 trim4 ring gate
 """
 
 
+BIAS = ["vbn", "vbp", "vbt"]
+
+
 def body(corner, code, cycles, name="converter"):
     # The transient starts from the operating point. Started from zero volts (uic), the
     # amplifiers' level dividers and switch biases on their MIM capacitors were still settling
     # 80 ns in (tt, fine): no amplifier output rose and the later stages returned nothing.
+    # d_cosim does not run the logic at the operating point, whose outputs are all low there,
+    # so the preloaded code reaches the trim pins just after the start and the bias settles
+    # during reset. Each bias level is printed at the first and the last conversion.
+    first = WARMUP * corner.period
+    last = (WARMUP + len(cycles) - 1) * corner.period
+    levels = "\n".join(f"meas tran {node}_first find v(xcore.{node}) at={first:.5e}\n"
+                        f"meas tran {node}_last find v(xcore.{node}) at={last:.5e}" for node in BIAS)
     return circuit(corner, code, cycles) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9
-tran 50p {length(corner, cycles):.5e}
+save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9 {" ".join(f"xcore.{node}" for node in BIAS)}
+tran 50p {length(corner, cycles):.5e} 0 50p
 wrdata {name}.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
-meas tran supply avg i(vdd) from={WARMUP * corner.period:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
+meas tran supply avg i(vdd) from={first:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
+{levels}
 print supply
 .endc
 """
 
 
 def convert(corner, code, cycles, name="converter"):
-    """Codes and VALID bits for each cycle, and the average analog supply current."""
+    """Codes and VALID bits for each cycle, the average analog supply current, and the bias
+    levels at the first and the last conversion."""
     log = run(corner, name, deck("Whole converter", corner, body(corner, code, cycles, name), ["spice/tdc_core.sp"]), timeout=10000)
     names = ["v(clk)", "v(valid)"] + CODE_BITS + ["i(vdd)"]
     wave = waveform(corner, name, names)
@@ -138,21 +153,32 @@ def convert(corner, code, cycles, name="converter"):
     flags = sample_bus(part, ["v(valid)"], "v(clk)", corner.vdd / 2, "rise", 2e-9, swing)
     if len(picked) != len(cycles):
         raise BenchError(f"{len(picked)} codes for {len(cycles)} cycles")
-    return list(picked), list(flags), -measured(log, "supply")
+    levels = {f"{node}_{when}_v": measured(log, f"{node}_{when}") for node in BIAS for when in ("first", "last")}
+    return Conversion(list(picked), list(flags), -measured(log, "supply"), levels)
 
 
-def convert_parts(corner, code, cycles, parts, convert_part=convert):
-    """The cycles split into consecutive parts, each converted by its own transient side by side.
+@dataclass(frozen=True)
+class Conversion:
+    codes: list
+    valids: list
+    supply: float
+    levels: dict
 
-    Each part starts from reset like a whole run, so the parts cost their warm-up cycles again
-    but end in a fraction of the wall time."""
-    if parts < 1 or not cycles:
-        raise BenchError(f"cannot split {len(cycles)} cycles into {parts} parts")
-    size = -(-len(cycles) // parts)
-    pieces = [cycles[start:start + size] for start in range(0, len(cycles), size)]
-    with ThreadPoolExecutor(len(pieces)) as pool:
-        done = list(pool.map(lambda index: convert_part(corner, code, pieces[index], f"converter_{index}"), range(len(pieces))))
-    codes = [value for result in done for value in result[0]]
-    valids = [value for result in done for value in result[1]]
-    supply = sum(result[2] * len(piece) for result, piece in zip(done, pieces)) / len(cycles)
-    return codes, valids, supply
+
+def convert_side_by_side(corner, code, runs, convert_run=convert):
+    """Each list of cycles converted by a transient of its own, all at once, each from reset."""
+    if not runs or any(not cycles for cycles in runs):
+        raise BenchError(f"cannot convert runs of {[len(cycles) for cycles in runs]} cycles")
+    with ThreadPoolExecutor(len(runs)) as pool:
+        return list(pool.map(lambda index: convert_run(corner, code, runs[index], f"converter_{index}"), range(len(runs))))
+
+
+def valid_codes(conversion):
+    """The codes of a run, which must all carry VALID."""
+    if len(conversion.valids) != len(conversion.codes):
+        raise BenchError(f"{len(conversion.valids)} VALID bits for {len(conversion.codes)} codes")
+    invalid = [index for index, flag in enumerate(conversion.valids) if flag != 1]
+    if invalid:
+        raise BenchError(f"samples {invalid} of {len(conversion.codes)} were converted with VALID low "
+                         f"(codes {conversion.codes})")
+    return conversion.codes

@@ -103,38 +103,67 @@ def test_worst_refuses():
         worst([0.1, math.nan])
 
 
-# CONVERTER PARTS
+# CONVERTER RUNS
 
-def test_parts_keep_order_and_weight_supply():
-    from tdc.converter import convert_parts
+def fake_conversion(codes, valids=None, supply=1e-3):
+    from tdc.converter import Conversion
+    return Conversion(list(codes), list(valids if valids is not None else [1] * len(codes)), supply, {})
+
+
+def test_runs_keep_order():
+    from tdc.converter import convert_side_by_side
 
     def fake(corner, code, cycles, name):
         offset = int(name.split("_")[1]) * 100
-        return [offset + k for k in range(len(cycles))], [1] * len(cycles), 1e-3 * (1 + offset / 100)
+        return fake_conversion([offset + k for k in range(len(cycles))], supply=1e-3 * (1 + offset / 100))
 
-    cycles = list(range(7))
-    codes, valids, supply = convert_parts(None, 5, cycles, 3, fake)
-    assert codes == [0, 1, 2, 100, 101, 102, 200]
-    assert valids == [1] * 7
-    assert supply == pytest.approx((3 * 1e-3 + 3 * 2e-3 + 1 * 3e-3) / 7)
+    done = convert_side_by_side(None, 5, [list(range(16)), list(range(5))], fake)
+    assert done[0].codes == list(range(16))
+    assert done[1].codes == [100, 101, 102, 103, 104]
+    assert done[1].supply == pytest.approx(2e-3)
 
 
-def test_parts_fail_when_a_part_fails():
+def test_runs_fail_when_one_fails():
     from tdc.bench import BenchError
-    from tdc.converter import convert_parts
+    from tdc.converter import convert_side_by_side
 
     def fake(corner, code, cycles, name):
         if name.endswith("_1"):
             raise BenchError("ngspice failed")
-        return [0] * len(cycles), [1] * len(cycles), 1e-3
+        return fake_conversion([0] * len(cycles))
 
     with pytest.raises(BenchError):
-        convert_parts(None, 5, list(range(6)), 3, fake)
+        convert_side_by_side(None, 5, [[1, 2], [3]], fake)
 
 
-def test_parts_reject_empty_input():
+def test_runs_reject_empty_input():
     from tdc.bench import BenchError
-    from tdc.converter import convert_parts
+    from tdc.converter import convert_side_by_side
 
     with pytest.raises(BenchError):
-        convert_parts(None, 5, [], 3)
+        convert_side_by_side(None, 5, [])
+    with pytest.raises(BenchError):
+        convert_side_by_side(None, 5, [[1], []])
+
+
+def test_valid_codes_pass_all_valid():
+    from tdc.converter import valid_codes
+
+    assert valid_codes(fake_conversion([3, 9, 12])) == [3, 9, 12]
+
+
+@pytest.mark.parametrize("valids", [[0, 1, 1], [1, 1, 0], [1, 0.5, 1]])
+def test_valid_codes_fail_on_an_invalid_sample(valids):
+    from tdc.bench import BenchError
+    from tdc.converter import valid_codes
+
+    with pytest.raises(BenchError, match="VALID low"):
+        valid_codes(fake_conversion([3, 9, 12], valids))
+
+
+def test_valid_codes_fail_on_missing_flags():
+    from tdc.bench import BenchError
+    from tdc.converter import valid_codes
+
+    with pytest.raises(BenchError):
+        valid_codes(fake_conversion([3, 9, 12], [1, 1]))

@@ -280,22 +280,45 @@ module tdc_digital_tb;
     check_calibration(1'b0);
     repeat (100) @(posedge CLK);
 
-    // Calibration bypass
+    // Calibration bypass: the preload stands on the pins from the start of reset, and the
+    // first conversion after reset is valid, with no hold-off
     #(PERIOD * 0.4) RST_N = 0;
     CAL_BYPASS = 1;
     TRIM_IN = 5'd9;
+    #0.1;
+    if (TRIM != 5'd9 || RANGE != 1'b0 || RING || GATE || VALID)
+      fail($sformatf("bypass reset: TRIM %0d RANGE %0d", TRIM, RANGE));
     #(PERIOD * 2) RST_N = 1;
     windows = 0;
     begin
       int n;
-      for (n = 0; n < 40 && !VALID; n++) @(posedge CLK);
-      if (n > 24) fail($sformatf("bypass VALID after %0d cycles", n));
+      for (n = 0; n < 40 && !VALID; n++) begin
+        @(posedge CLK);
+        #0.2;
+        if (TRIM != 5'd9 || RANGE != 1'b0) fail("preload moved after reset");
+      end
+      if (n > 5) fail($sformatf("bypass VALID after %0d cycles", n));
     end
     if (windows != 0 || RING) fail("calibration ran in bypass");
-    if (TRIM != 5'd9) fail("TRIM_IN not applied");
     COARSE = 1;
     repeat (30) @(posedge CLK);
     if (TRIM != 5'd9 || RANGE != 1'b1) fail("TRIM_IN not held in the coarse range");
+
+    // The same in the coarse range, with another code
+    #(PERIOD * 0.4) RST_N = 0;
+    TRIM_IN = 5'd22;
+    #0.1;
+    if (TRIM != 5'd22 || RANGE != 1'b1) fail($sformatf("coarse bypass reset: TRIM %0d RANGE %0d", TRIM, RANGE));
+    #(PERIOD * 2) RST_N = 1;
+    begin
+      int n;
+      for (n = 0; n < 40 && !VALID; n++) begin
+        @(posedge CLK);
+        #0.2;
+      end
+      if (n > 5) fail($sformatf("coarse bypass VALID after %0d cycles", n));
+    end
+    if (TRIM != 5'd22 || RANGE != 1'b1) fail("coarse preload not held");
     repeat (50) @(posedge CLK);
 
     $display("codes checked %0d", codes_checked);
