@@ -7,7 +7,8 @@ from tdc.ramp import end_case_errors, ramp_figures
 from tdc.search import print_figures
 from tdc.trim import search
 
-STEPS = 16
+STEPS = int(os.environ.get("TDC_RAMP_STEPS") or 16)
+RAMP_PARTS = 2    # a whole-converter cycle takes about 3 CPU-minutes, so 16 in one run is too long
 END_CASES = ["zero", "full_scale", "start_only", "stop_first", "no_edges"]
 END_EXPECTED = [0, 63, 63, 0, 0]
 
@@ -31,19 +32,24 @@ def main():
                          "whole-converter runs are limited to the typical corner (make ramp-corners)")
     code, _ = search(corner)
     intervals, ramp, ends = stimulus(corner)
-    ramp_run, end_run = convert_side_by_side(corner, code, [ramp, ends])
+    size = -(-len(ramp) // RAMP_PARTS)
+    done = convert_side_by_side(corner, code, [ramp[start:start + size] for start in range(0, len(ramp), size)] + [ends])
+    ramp_runs, end_run = done[:-1], done[-1]
 
     # The count of invalid samples and the bias levels are printed before the codes are
     # judged, so a run that fails on VALID still shows why.
-    invalid = sum(flag != 1 for run in (ramp_run, end_run) for flag in run.valids)
-    print_figures({"invalid_samples": invalid, **ramp_run.levels})
-    codes = valid_codes(ramp_run)
+    invalid = sum(flag != 1 for run in done for flag in run.valids)
+    levels = {key: value for key, value in ramp_runs[0].levels.items() if "_first" in key}
+    levels.update({key: value for key, value in ramp_runs[-1].levels.items() if "_last" in key})
+    print_figures({"invalid_samples": invalid, **levels})
+    codes = [value for run in ramp_runs for value in valid_codes(run)]
     end_codes = valid_codes(end_run)
+    supply = sum(run.supply * len(run.codes) for run in ramp_runs) / len(codes)
 
     figures = {"trim_code": code, **ramp_figures(intervals, codes, corner.lsb)}
     figures.update({
         "end_errors": end_case_errors(end_codes, END_EXPECTED),
-        "power_mw": ramp_run.supply * corner.vdd * 1e3,
+        "power_mw": supply * corner.vdd * 1e3,
     })
     figures.update({f"code_{k}": value for k, value in enumerate(codes)})
     figures.update({f"end_{name}": value for name, value in zip(END_CASES, end_codes)})

@@ -97,6 +97,21 @@ def kit_cells():
     return path
 
 
+def step_cap(chosen):
+    """The tran step cap of a bench: its chosen value, or TDC_STEP_CAP (seconds) for the runs
+    that compare it against a tight reference."""
+    value = os.environ.get("TDC_STEP_CAP")
+    if not value:
+        return chosen
+    try:
+        cap = float(value)
+    except ValueError as error:
+        raise BenchError(f"TDC_STEP_CAP = {value!r} is not a time in seconds") from error
+    if not 0 < cap < 1e-9:
+        raise BenchError(f"TDC_STEP_CAP = {value!r} is outside 0 to 1 ns")
+    return cap
+
+
 def deck(title, corner, body, include=()):
     # The bench's own drivers are kit cells; the netlist holds only those the blocks use.
     lines = [title, f".include {corner.header}", f".include {corner.netlist}", f".include {kit_cells()}"]
