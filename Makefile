@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy hold clean
+.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold clean
 
 all: cosim
 
@@ -40,8 +40,18 @@ cal: cosim
 	  signoff sim records/cal.toml cal --corner $$corner --at coarse=$$coarse --samples 0; \
 	done; done
 
-# Interval error of the simulation options against a tight reference, written to doc/accuracy.md
+# The block benches against the same benches at trap, reltol 1e-5 and a 1 ps step cap, written
+# to doc/accuracy.md. Each pair of runs goes side by side.
 accuracy: cosim
+	for bench in ta trim stage; do \
+	  signoff sim records/blocks.toml $$bench --corner $(CORNER) --at coarse=$(COARSE) --samples 0 & chosen=$$!; \
+	  signoff sim records/reference.toml $$bench --corner $(CORNER) --at coarse=$(COARSE) --samples 0 || exit 1; \
+	  wait $$chosen || exit 1; \
+	done
+	$(PYTHON) tools/accuracy_table.py
+
+# Interval error of the converter's options on six cycles against the same reference
+accuracy-converter: cosim
 	signoff sim records/accuracy.toml accuracy --corner $(CORNER) --at coarse=$(COARSE) --samples 0
 	$(PYTHON) tools/accuracy_table.py
 
