@@ -8,9 +8,10 @@ all: cosim
 
 include mk/rtl.mk
 
-# The converter at one corner, printing its codes
+# Three intervals converted at one corner, each in a run of its own, printing their codes
 run: cosim
-	signoff sim signoff/tdc.toml ramp --corner $(CORNER) --at coarse=$(COARSE) --samples 0
+	TDC_RAMP_STEPS=3 TDC_RAMP_PARTS=3 TDC_RAMP_ENDS=0 \
+	  signoff sim signoff/tdc.toml ramp --corner $(CORNER) --at coarse=$(COARSE) --samples 0
 	@grep -h "^code_\|^end_" build/signoff/tdc.sim.ramp/spec/ramp/$(CORNER)_coarse_$(COARSE).0/command.log
 
 # Unit tests of the measurement scripts and the logic

@@ -7,8 +7,11 @@ from tdc.ramp import end_case_errors, ramp_figures
 from tdc.search import print_figures
 from tdc.trim import search
 
+# A whole-converter cycle takes about 3 CPU-minutes, so the 16 intervals run in two parts beside
+# the end cases. make run converts a few intervals, each in a part of its own, without the end cases.
 STEPS = int(os.environ.get("TDC_RAMP_STEPS") or 16)
-RAMP_PARTS = 2    # a whole-converter cycle takes about 3 CPU-minutes, so 16 in one run is too long
+RAMP_PARTS = int(os.environ.get("TDC_RAMP_PARTS") or 2)
+END_RUN = os.environ.get("TDC_RAMP_ENDS", "1") != "0"
 END_CASES = ["zero", "full_scale", "start_only", "stop_first", "no_edges"]
 END_EXPECTED = [0, 63, 63, 0, 0]
 
@@ -33,8 +36,9 @@ def main():
     code, _ = search(corner)
     intervals, ramp, ends = stimulus(corner)
     size = -(-len(ramp) // RAMP_PARTS)
-    done = convert_side_by_side(corner, code, [ramp[start:start + size] for start in range(0, len(ramp), size)] + [ends])
-    ramp_runs, end_run = done[:-1], done[-1]
+    done = convert_side_by_side(corner, code, [ramp[start:start + size] for start in range(0, len(ramp), size)]
+                                + ([ends] if END_RUN else []))
+    ramp_runs, end_run = (done[:-1], done[-1]) if END_RUN else (done, None)
 
     # The count of invalid samples and the bias levels are printed before the codes are
     # judged, so a run that fails on VALID still shows why.
@@ -43,14 +47,13 @@ def main():
     levels.update({key: value for key, value in ramp_runs[-1].levels.items() if "_last" in key})
     print_figures({"invalid_samples": invalid, **levels})
     codes = [value for run in ramp_runs for value in valid_codes(run)]
-    end_codes = valid_codes(end_run)
+    end_codes = valid_codes(end_run) if END_RUN else []
     supply = sum(run.supply * len(run.codes) for run in ramp_runs) / len(codes)
 
     figures = {"trim_code": code, **ramp_figures(intervals, codes, corner.lsb)}
-    figures.update({
-        "end_errors": end_case_errors(end_codes, END_EXPECTED),
-        "power_mw": supply * corner.vdd * 1e3,
-    })
+    if END_RUN:
+        figures["end_errors"] = end_case_errors(end_codes, END_EXPECTED)
+    figures["power_mw"] = supply * corner.vdd * 1e3
     figures.update({f"code_{k}": value for k, value in enumerate(codes)})
     figures.update({f"end_{name}": value for name, value in zip(END_CASES, end_codes)})
     figures["cpu_s"] = cpu_seconds()
