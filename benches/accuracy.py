@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from tdc.bench import BenchError, corner_from_env, deck, entry, measured, run, waveform
-from tdc.converter import START_AT, WARMUP, circuit
+from tdc.converter import QUIET, START_AT, WARMUP, circuit
 from tdc.search import print_figures
 from tdc.waveform import crossings
 
@@ -29,7 +29,7 @@ def cycles(corner):
 
 
 def body(corner, options):
-    stop = (WARMUP + CYCLES + 1) * corner.period
+    stop = QUIET + (WARMUP + CYCLES + 1) * corner.period
     return f"""
 .option {options}
 {circuit(corner, CODE, cycles(corner))}
@@ -48,7 +48,7 @@ def simulate(corner, name, options):
     text = deck(f"Interval accuracy, {options}", corner, body(corner, options).replace("{name}", name), ["spice/tdc_core.sp"])
     log = run(corner, name, text, timeout=10800)
     wave = waveform(corner, name, NODES)
-    first = WARMUP * corner.period
+    first = QUIET + WARMUP * corner.period
     edges = {node: np.array([t for t in crossings(wave, node, corner.vdd / 2, "either") if t > first]) for node in NODES}
     return edges, measured(log, "Total analysis time (seconds)")
 

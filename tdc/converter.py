@@ -5,9 +5,10 @@ from tdc.bench import ROOT, BenchError, deck, measured, run, waveform
 from tdc.waveform import Waveform, sample_bus
 
 COSIM = ROOT / "build" / "cosim" / "tdc_cosim.so"
-WARMUP = 2        # cycles for reset and its synchroniser, in which the bias settles
+QUIET = 60e-9     # the clock starts here, once the bias has settled on the preloaded code
+WARMUP = 1        # cycles after the clock starts: the reset synchroniser's second edge ends it
 LATENCY = 3       # CODE is registered three cycles after the START cycle
-RESET_END = 5e-9  # RST_N rises here; the synchroniser releases the logic two clock edges later
+RESET_END = QUIET - 10e-9
 START_AT = 1.5e-9
 EDGE = 30e-12
 
@@ -55,7 +56,7 @@ def edges(corner, cycles):
 
     start, stop = ["0 0"], ["0 0"]
     for k, (begin, end) in enumerate(cycles):
-        base = (WARMUP + k) * corner.period
+        base = QUIET + (WARMUP + k) * corner.period
         if begin is not None:
             pulse(start, base + begin, corner.vdd)
         if end is not None:
@@ -65,7 +66,7 @@ def edges(corner, cycles):
 
 def length(corner, cycles):
     """Long enough to sample the last cycle's code 2 ns after the clock edge that registers it."""
-    return (WARMUP + len(cycles) + LATENCY) * corner.period + 3e-9
+    return QUIET + (WARMUP + len(cycles) + LATENCY) * corner.period + 3e-9
 
 
 def circuit(corner, code, cycles):
@@ -80,7 +81,7 @@ iref vdd iref dc 20u
 rsrc vdd iref 10meg
 
 * CLOCK, EDGES AND PINS
-vclk clks 0 pulse(0 {vdd} 0 50p 50p {corner.period / 2 - 50e-12:.4e} {corner.period:.4e})
+vclk clks 0 pulse(0 {vdd} {QUIET:.4e} 50p 50p {corner.period / 2 - 50e-12:.4e} {corner.period:.4e})
 rclk clks clkr 50
 xclk clk clkr vddd 0 sg13g2_buf_4
 vstart starts 0 pwl({start})
@@ -115,10 +116,11 @@ def body(corner, code, cycles, name="converter"):
     # amplifiers' level dividers and switch biases on their MIM capacitors were still settling
     # 80 ns in (tt, fine): no amplifier output rose and the later stages returned nothing.
     # d_cosim does not run the logic at the operating point, whose outputs are all low there,
-    # so the preloaded code reaches the trim pins just after the start and the bias settles
-    # during reset. Each bias level is printed at the first and the last conversion.
-    first = WARMUP * corner.period
-    last = (WARMUP + len(cycles) - 1) * corner.period
+    # so the preloaded code reaches the trim pins just after the start. The clock waits until
+    # the bias has settled on it, because nothing switches meanwhile and the wait costs far
+    # less than clocked cycles. Each bias level is printed at the first and the last conversion.
+    first = QUIET + WARMUP * corner.period
+    last = QUIET + (WARMUP + len(cycles) - 1) * corner.period
     levels = "\n".join(f"meas tran {node}_first find v(xcore.{node}) at={first:.5e}\n"
                         f"meas tran {node}_last find v(xcore.{node}) at={last:.5e}" for node in BIAS)
     return circuit(corner, code, cycles) + f"""
@@ -128,7 +130,7 @@ set wr_vecnames
 save clk valid code5 code4 code3 code2 code1 code0 i(vdd) s1t3 s1t5 s2t3 s2t5 s3t3 s3t5 b1 b5 b9 {" ".join(f"xcore.{node}" for node in BIAS)}
 tran 50p {length(corner, cycles):.5e} 0 50p
 wrdata {name}.txt v(clk) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
-meas tran supply avg i(vdd) from={first:.5e} to={(WARMUP + len(cycles)) * corner.period:.5e}
+meas tran supply avg i(vdd) from={first:.5e} to={QUIET + (WARMUP + len(cycles)) * corner.period:.5e}
 {levels}
 print supply
 .endc
@@ -144,7 +146,7 @@ def convert(corner, code, cycles, name="converter"):
 
     # Sample only the edges that carry the converted cycles; before reset the logic's outputs
     # are unknown and the bridges hold them at mid-rail.
-    first = (WARMUP + LATENCY) * corner.period
+    first = QUIET + (WARMUP + LATENCY) * corner.period
     last = first + (len(cycles) - 0.5) * corner.period
     inside = (wave.time >= first - 1e-9) & (wave.time <= last + 3e-9)
     part = Waveform(wave.source, wave.time[inside], {name: values[inside] for name, values in wave.signals.items()})
