@@ -9,9 +9,7 @@ XTIM VDD VSS PH VSS RST RSTB WIN RESUME tdc_timing
 
 * LINE ENABLE
 XIW ENX IN WIN VDD VSS sg13g2_and2_2                 ; one gate from IN to the drivers
-XENX EN4 ENX VDD VSS sg13g2_buf_4                    ; tapers up to the x16 drivers
-XEN EN EN4 VDD VSS sg13g2_buf_16                     ; 16 NMOS switch gates
-XENB ENB EN4 VDD VSS sg13g2_inv_16                   ; 16 PMOS switch gates
+XDRV VDD VSS ENX EN ENB tdc_enable                    ; the 16 switch pairs, as a stage's line
 
 * HEAD AND CLOSING-CELL REPLICA
 XH1 VDD VSS VDD H1 HT1 EN ENB VSS RSTB VBN VBP tdc_cell

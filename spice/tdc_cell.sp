@@ -36,3 +36,10 @@ XMTN T Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; tap buffer, the same smal
 XMTP T Y VDD VDD sg13_lv_pmos w=0.45u l=0.13u        ; 1.5 times the NMOS for a mid-rail threshold
 CW Y VSS 0.5f                                        ; estimated wire to the next cell and the tap
 .ends tdc_cell
+
+* The line's enable pair, shared by the stages, the back end and the hold bench.
+.subckt tdc_enable VDD VSS RUN EN ENB
+XRUNB RUN4 RUN VDD VSS sg13g2_buf_4                  ; tapers up to the x16 drivers
+XEN EN RUN4 VDD VSS sg13g2_buf_16                    ; 15 NMOS switch gates, about 0.25 pF
+XENB ENB RUN4 VDD VSS sg13g2_inv_16                  ; 15 PMOS switch gates, twice the NMOS width
+.ends tdc_enable

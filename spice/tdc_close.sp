@@ -1,21 +1,34 @@
-* Both fronts share the starve devices, so the ring's ninth stage delays like the other eight.
+* Each front is a whole gated-cell stack with starve devices of its own, so the idle front's
+* switch adds no junction to the active front's inner nodes. In ring mode both line front
+* inverter devices are held off through their own gate nodes, so none of its stack nodes joins
+* the output, and the ring's ninth stage delays like the other eight.
 * Only the line front's inner node is clamped during the reset; the ring front is static in
 * operation.
 .subckt tdc_close VDD VSS A B Y T ENA ENAB ENR ENRB RN RP VBN VBP
 
 * PMOS STACK
-XMPS VDD VBP P1 VDD sg13_lv_pmos w=32u l=0.13u ng=16   ; starve, as in the gated cell
-XMPWA P1 ENAB P2A VDD sg13_lv_pmos w=16u l=0.13u ng=8  ; line front switch
-XMPIA Y A P2A VDD sg13_lv_pmos w=4u l=0.13u ng=2       ; line front inverter
-XMPWR P1 ENRB P2R VDD sg13_lv_pmos w=16u l=0.13u ng=8  ; ring front switch
+XMPSA VDD VBP P1A VDD sg13_lv_pmos w=32u l=0.13u ng=16 ; line front starve, as in the gated cell
+XMPWA P1A ENAB P2A VDD sg13_lv_pmos w=16u l=0.13u ng=8 ; line front switch
+XMPIA Y AP P2A VDD sg13_lv_pmos w=2u l=0.13u            ; line front inverter, half the cell's: its drain loads the ring
+XMPSR VDD VBP P1R VDD sg13_lv_pmos w=32u l=0.13u ng=16 ; ring front starve, as in the gated cell
+XMPWR P1R ENRB P2R VDD sg13_lv_pmos w=16u l=0.13u ng=8 ; ring front switch
 XMPIR Y B P2R VDD sg13_lv_pmos w=4u l=0.13u ng=2       ; ring front inverter
 
 * NMOS STACK
-XMNIA Y A N2A VSS sg13_lv_nmos w=2u l=0.13u            ; line front, as the gated cell
-XMNWA N2A ENA N1 VSS sg13_lv_nmos w=8u l=0.13u ng=4    ; line front switch
+XMNIA Y AN N2A VSS sg13_lv_nmos w=1u l=0.13u            ; line front, half the cell's: its drain loads the ring
+XMNWA N2A ENA N1A VSS sg13_lv_nmos w=8u l=0.13u ng=4   ; line front switch
+XMNSA N1A VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8  ; line front starve, as in the gated cell
 XMNIR Y B N2R VSS sg13_lv_nmos w=2u l=0.13u            ; ring front, as the gated cell
-XMNWR N2R ENR N1 VSS sg13_lv_nmos w=8u l=0.13u ng=4    ; ring front switch
-XMNS N1 VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8    ; starve, shared by both fronts
+XMNWR N2R ENR N1R VSS sg13_lv_nmos w=8u l=0.13u ng=4   ; ring front switch
+XMNSR N1R VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8  ; ring front starve, as in the gated cell
+
+* LINE FRONT INPUT
+XMAPN A ENRB AP VSS sg13_lv_nmos w=1u l=0.13u          ; pass gate, a few ps into the inverter gate
+XMAPP A ENR AP VDD sg13_lv_pmos w=2u l=0.13u           ; pass gate, twice the NMOS
+XMAPH AP ENRB VDD VDD sg13_lv_pmos w=0.5u l=0.13u      ; PMOS inverter device off in ring mode
+XMANN A ENRB AN VSS sg13_lv_nmos w=1u l=0.13u          ; pass gate, as the PMOS side's
+XMANP A ENR AN VDD sg13_lv_pmos w=2u l=0.13u           ; pass gate, twice the NMOS
+XMANL AN ENR VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; NMOS inverter device off in ring mode
 
 * RESET
 XMRN Y RN VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; as the gated cell

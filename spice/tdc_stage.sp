@@ -13,9 +13,7 @@ XTIM VDD VSS PH RING RST RSTB WIN RESUME tdc_timing
 * The line runs on IN inside the window and on RESUME after it (RESUME stays high in ring mode).
 * The closing cell takes the head in line mode and tap 8 in ring mode.
 XRUN RUN IN WIN RESUME VDD VSS sg13g2_a21o_2         ; one gate from IN to the drivers keeps the window edge sharp
-XRUNB RUN4 RUN VDD VSS sg13g2_buf_4                  ; tapers up to the x16 drivers
-XEN EN RUN4 VDD VSS sg13g2_buf_16                    ; 15 NMOS switch gates, about 0.25 pF
-XENB ENB RUN4 VDD VSS sg13g2_inv_16                  ; 15 PMOS switch gates, twice the NMOS width
+XDRV VDD VSS RUN EN ENB tdc_enable                    ; the 15 switch pairs of the line
 XENA ENAX RING RUN VDD VSS sg13g2_nor2b_2            ; line front of the closing cell, off in ring mode
 XENAD ENA ENAX VDD VSS sg13g2_buf_2                  ; one 8 um switch, as fast as EN
 XENAB ENAB ENAX VDD VSS sg13g2_inv_2                 ; one 16 um switch

@@ -1,6 +1,8 @@
-from tdc.bench import BenchError, deck, measured, run
+from tdc.bench import BenchError, deck, measured, run, waveform
+from tdc.waveform import crossings
 
 RING_STAGES = 9
+RING_NODES = [f"xdut.c{k}" for k in range(RING_STAGES)]
 
 # The controller's rule: 111 ring cycles is nominal, and a bit is kept while the count is at
 # most half a low-code step above it.
@@ -108,14 +110,17 @@ xdut vdd 0 in php ringp vbn vbp vbt out t3 t5 ro tdc_stage
 xload ro2 ro vdd 0 sg13g2_buf_1
 
 .control
-save ro xdut.c2 xdut.c8
-tran {corner.td_nominal / 8:.3e} {ring_stop:.4e}
+save ro {" ".join(RING_NODES)}
+tran {corner.td_nominal / 8:.3e} {ring_stop:.4e} 0 {corner.td_nominal / 8:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata trim_ring.txt {" ".join(f"v({node})" for node in RING_NODES)}
 meas tran ringp trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
 let half = ringp/4
 echo "ring_half_period = $&half"
 alterparam ring = 0
 reset
-tran {corner.td_nominal / 8:.3e} {line_stop:.4e}
+tran {corner.td_nominal / 8:.3e} {line_stop:.4e} 0 {corner.td_nominal / 8:.3e}
 meas tran c2 when v(xdut.c2)={corner.vdd / 2} cross=1 td=1.5n
 meas tran c8 when v(xdut.c8)={corner.vdd / 2} cross=1 td=1.5n
 let cell = (c8 - c2)/6
@@ -124,6 +129,32 @@ echo "line_cell_delay = $&cell"
 """
 
 
+def ring_stage_delays(wave, names, level, after):
+    """Mean delay of each ring stage over the whole laps after a time, from the mid-rail
+    crossing of the stage before it; the first stage's input is the last stage's output."""
+    times = [crossings(wave, name, level, "either") for name in names]
+    starts = [t for t in times[0] if t > after]
+    delays = [[] for _ in names]
+    for start in starts:
+        previous = [t for t in times[-1] if t < start]
+        lap = [start]
+        for stage in times[1:]:
+            later = [t for t in stage if t > lap[-1]]
+            if not later:
+                break
+            lap.append(later[0])
+        if not previous or len(lap) < len(names):
+            continue
+        for k, (t0, t1) in enumerate(zip([previous[-1]] + lap[:-1], lap)):
+            delays[k].append(t1 - t0)
+    if not delays[0]:
+        raise BenchError(f"no whole ring lap after {after:.4g} s")
+    return [sum(values) / len(values) for values in delays]
+
+
 def timing(corner, code, slowest):
     log = run(corner, "trim_timing", deck("Ring and line of stage 1", corner, timing_deck(corner, code, slowest)))
-    return measured(log, "ring_half_period"), measured(log, "line_cell_delay")
+    wave = waveform(corner, "trim_ring", [f"v({node})" for node in RING_NODES])
+    settle = 1e-9 + max(2 * RING_STAGES * corner.td_nominal, 1.3 * slowest)
+    stages = ring_stage_delays(wave, [f"v({node})" for node in RING_NODES], corner.vdd / 2, settle)
+    return measured(log, "ring_half_period"), measured(log, "line_cell_delay"), stages

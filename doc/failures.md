@@ -608,3 +608,96 @@ gain and offsets stay open with these figures.
 With a third of the sum (before the wider drivers, commit 29cf8f4) the ramp bench at tt in the
 fine range (`signoff sim`, schematic) gave 1.73 mW, met, at trim code 31. The wider drivers
 add only their gate charge.
+
+## Held edge, enable drivers and closing cell
+
+### A hold bench for CI
+
+`make hold` runs 22 stops at trap and reltol 1e-5 and costs about 15 CPU-minutes a range, far
+over a block bench's 2 CPU-minutes. The CI sweep (`benches/hold.py ci`, `signoff sim
+records/hold_ci.toml hold`) stops the line at 17 positions an eighth of a cell apart over two
+cells, ends each stopped run once tap 8 has crossed, and runs one stop through a whole stage
+cycle for the energy figure. The line's first input now rests high as in the stage, so the edge
+starts with the enable instead of 5.3 ns later, which shortens every run.
+
+The options were chosen against the same decks at trap, reltol 1e-5 and a 1 ps cap (tt, three
+stops each, plain runs in build/). Trap at reltol 1e-4 with a cap of a quarter of a nominal cell
+moved residue minus stop by 0.016 to 0.024 cell (fine) and 0.010 to 0.019 cell (coarse), and the
+difference between two stops, which is what the spread sees, by 0.008 and 0.009 cell. The stage
+cycle's energy moved by 0.2 %.
+
+| Range | Figure | Value | CPU (s) |
+|---|---|---|---|
+| fine | hold_spread_cells | 0.431 | 123 |
+| fine | hold_energy_pj | 2.578 | |
+| coarse | hold_spread_cells | 0.367 | 159 |
+| coarse | hold_energy_pj | 2.613 | |
+
+(kept cell and drivers, `signoff sim records/hold_ci.toml hold`, tt, schematic, with the 10 ps
+cap in both ranges; the coarse run then took 159 CPU-s, which the cap in cells brings down.)
+
+### What moves a held edge
+
+A plain deck of the hold bench's line (trap, reltol 1e-5, 1 ps cap, tt, kept cell, fine, stop
+1.6 cells before tap 8's crossing, nodes saved in build/) shows the enables and the held
+outputs. The switch thresholds are taken as 0.35 V on EN and 0.85 V on ENB, near the switches'
+threshold voltages from their rails.
+
+| Crossing (ns) | 0.35 V | 0.6 V | 0.85 V |
+|---|---|---|---|
+| EN falls | 1.5330 | 1.5200 | 1.5049 |
+| ENB rises | 1.4803 | 1.5106 | 1.5408 |
+| EN rises | 4.5151 | 4.5283 | 4.5504 |
+| ENB falls | 4.5394 | 4.5067 | 4.4828 |
+
+EN is low below 0.35 V for 2982 ps and ENB high above 0.85 V for 2942 ps, so the PMOS switches
+are held 40 ps (one fine cell) shorter than the NMOS switches. The mid-rail crossings differ by
+9.3 ps at the stop and 21.6 ps at the restart (ENB first at both).
+
+| Node (V) | 50 ps before the stop | 100 ps after it | 20 ps before the restart | 100 ps after it |
+|---|---|---|---|---|
+| cell 6 output, rising | 0.524 | 1.261 | 1.153 | 1.177 |
+| cell 6 PMOS node between inverter and switch | 1.110 | 1.262 | 1.139 | 1.184 |
+| cell 7 output, falling | 1.307 | 0.157 | 0.099 | 0.019 |
+| cell 7 NMOS node between inverter and switch | 0.010 | 0.157 | 0.102 | 0.010 |
+| cell 8 output | 0.011 | 0.616 | 0.578 | 1.096 |
+| cell 8 PMOS node between inverter and switch | 1.234 | 0.775 | 0.451 | 1.151 |
+
+The PMOS switch's channel charge lifts cell 6's rising output by 0.74 V at the stop. That turns
+cell 7's NMOS inverter device fully on, and cell 7's output falls into its own floating stack
+node during the hold. Cell 8's PMOS inverter device then opens and its stack node, resting near
+VDD, shares its charge with cell 8's output, which climbs past its tap's threshold while the line
+is stopped. The edge therefore moves by more than a cell while it is held, and the restart pulls
+the outputs back only in part. The coarse range shows the same sequence (cell 7's output from
+1.11 to 0.35 V at the stop). A table of every tap's crossing after the restart against the
+unstopped line (build/probe, tt, fine) shows that the error is made at the stop and restart and
+then stays the same for every later cell, so the restarted edge runs at its normal speed.
+
+### Attempts on the held edge
+
+All attempts ran the CI sweep on copies of the netlist (tt, fine, code 16, schematic). Sizes are
+NMOS / PMOS. Td is the hold bench's cell delay at code 16; the line bench was run only on the
+kept cell (44.7 / 40.4 / 39.1 ps at codes 0 / 16 / 31, memory 0.003 %, and 199.3 / 122.2 /
+97.4 ps, memory 1.90 % in the coarse range).
+
+| Attempt | Change | hold_spread_cells | hold_energy_pj | Td (ps) | Outcome |
+|---|---|---|---|---|---|
+| kept | switches 8 / 16 um, ENB on one inv_16 | 0.431 | 2.578 | 40.43 | tap 8 fires in the hold for stops up to 1.2 cells before it |
+| 1 | ENB on two inv_16 | 1.403 | 2.810 | 40.52 | ENB now leads EN by 43 ps at the stop and 49 ps at the restart; worse |
+| 2 | half-width dummies on the inverter-side stack nodes only (4 um NMOS on ENB, 8 um PMOS on EN) | 0.648 | 3.197 | 40.20 | the dummies add to the node that shares with the output |
+| 3 | half-width switches, 4 / 8 um | 0.626 | 1.895 | 46.01 | tap 8 fires only within 0.24 cell, and residue minus stop is flat within 0.1 cell from 0.4 to 1.0 cell before the tap, but the cell is 14 % slower |
+| 4 | EN and ENB cross-coupled by two inv_4 | not run | | | crossing probe only: held 2979 against 2934 ps, worse than kept |
+| 5 | ENB on its own inverter, 6.5 / 20 um | 0.439 | 2.542 | 40.57 | held times at the switch thresholds 2981 and 2978 ps, effective stop and restart within 6.6 and 9.6 ps; the spread does not move |
+| 6 | attempts 2 and 5 together | 1.112 | 3.114 | 40.28 | worse |
+
+With attempt 3 the held time of the PMOS switches was still 22 ps short of the NMOS switches'
+(a plain deck as above), the same size as its 0.56-cell hump in residue minus stop, so the
+threshold mismatch of the drivers is what remains once the switch charge is small. With the
+full-size switches of the kept cell, matching the drivers (attempt 5) closed that mismatch and
+left the spread where it was, so the switch charge is what dominates there. Cancelling it with
+dummies adds the charge to the very node that shares with the output, and halving the switches
+costs the speed that the fine range needs at tt (code 31 at 39.1 ps today). No attempt is
+adopted: the kept cell and the kit drivers stay, and the held-edge row stays open at 0.431 cell
+(fine) and 0.367 cell (coarse). A cell whose inverter-side stack node is small against the output
+while the switch stays wide (for example a switch whose channel charge goes to the starve side)
+is the direction left to try.
