@@ -43,7 +43,7 @@ def search_deck(corner):
         steps.append(f"""
 alterparam b{bit} = 1
 reset
-tran {corner.td_nominal / 8:.3e} {stop:.4e}
+tran {corner.td_nominal / 8:.3e} {stop:.4e} 0 {corner.td_nominal / 8:.3e}
 meas tran p{bit} trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
 let count = floor({window:.4e}/(p{bit}/2))
 echo "trial_{bit}_count = $&count"

@@ -633,8 +633,32 @@ cycle's energy moved by 0.2 %.
 | coarse | hold_spread_cells | 0.367 | 159 |
 | coarse | hold_energy_pj | 2.613 | |
 
-(kept cell and drivers, `signoff sim records/hold_ci.toml hold`, tt, schematic, with the 10 ps
-cap in both ranges; the coarse run then took 159 CPU-s, which the cap in cells brings down.)
+(kept cell and drivers, `signoff sim records/hold_ci.toml hold`, tt, schematic, with a 10 ps
+cap in both ranges.) With the cap at a quarter of a nominal cell (10 ps fine, 40 ps coarse) the
+same bench on a copy of that netlist, run with one worker, gave 0.431 cell, 2.578 pJ and 116
+CPU-s (fine) and 0.369 cell, 2.618 pJ and 80 CPU-s (coarse).
+
+The recorded sweep (`make hold`, 22 stops a quarter cell apart from five cells before tap 8, trap
+at reltol 1e-5, cap a twentieth of a nominal cell, tt, schematic) gave:
+
+| Range | Td (ps) | hold_spread_cells | Dead zone (cells) | Slope, least / greatest | Energy (pJ) | CPU (s) |
+|---|---|---|---|---|---|---|
+| fine | 40.33 | 0.651 | 1.21 | 0.39 / 1.93 | 2.566 | 551 |
+| coarse | 124.73 | 0.661 | 1.89 | 0.11 / 2.20 | 2.601 | 272 |
+
+The spread here runs over every stop whose tap had not fired, up to five cells back, so it is
+larger than the CI sweep's over two cells.
+
+### Supply power of the lines
+
+One stage cycle of a 15-cell line on its x16 enable pair (reset, window enable, resume, one edge
+through, and the second reset that restores the cells) takes 2.58 pJ in the fine range and
+2.61 pJ in the coarse range (CI sweep, tt). The earlier figure of 3.23 pJ came from a plain deck
+that also counted the input buffer and the operating point's first reset, so the two are not
+comparable row for row. Three stage lines and the back end's line of 17 switch pairs make about
+4.1 such cycles a conversion, which gives about 1.06 mW at 100 MS/s. Scaled as the earlier
+converter runs (2.0 mW for 5.7 pJ a stage cycle) it is 0.90 mW. Both estimates leave out the
+front end's ungated cells and sit within the lines' 1.3 mW. No converter run was made.
 
 ### What moves a held edge
 
@@ -701,3 +725,56 @@ adopted: the kept cell and the kit drivers stay, and the held-edge row stays ope
 (fine) and 0.367 cell (coarse). A cell whose inverter-side stack node is small against the output
 while the switch stays wide (for example a switch whose channel charge goes to the starve side)
 is the direction left to try.
+
+### The closing cell's idle front in ring mode
+
+In ring mode the line front's input rests low, so its PMOS inverter device joined its stack node
+to the output (review W3). The line front's inverter devices now take their gates through pass
+gates that open only in line mode, and in ring mode a small pull-up and pull-down hold them off.
+Each front also has starve devices of its own. Trim bench at tt (`signoff sim signoff/tdc.toml
+trim`, schematic, each ring stage timed over the whole laps after settling):
+
+| Closing cell | Range | Code | Closing cell (ps) | Cell 1 (ps) | Cells 2 to 8 (ps) | Ring against line |
+|---|---|---|---|---|---|---|
+| first circuit's front (third review) | fine | 31 | 51.1 | 46.9 | 38.5 to 40.4 | +6.0 to +7.4 % |
+| line front held off, starve shared | fine | 31 | 43.7 | 41.4 | 38.7 to 39.4 | +2.62 % |
+| line front held off, own starves | fine | 31 | 43.8 | 41.4 | 38.7 to 39.3 | +2.63 % |
+| the same | coarse | 8 | 185.9 | 176.0 | 146.0 to 156.9 | +4.97 % |
+| line front inverter at half width (2 / 1 um) | fine | 31 | 42.0 | 40.5 | 38.7 to 39.3 | +1.85 % |
+| the same | coarse | 7 | 176.5 | 173.3 | 150.4 to 160.5 | +2.96 % |
+| line front inverter at a quarter (1 / 0.5 um) | fine | 31 | 40.5 | 39.8 | 38.7 to 39.2 | +1.17 % |
+| the same | coarse | 7 | 165.3 | 166.3 | 150.2 to 159.2 | +1.66 % |
+| line front as a cell's, ring front starves 1.25 times a cell's (20 / 40 um) | fine | 31 | 43.1 | 40.9 | 38.7 to 39.3 | +2.27 % |
+| the same | coarse | 7 | 172.1 | 163.1 | 150.3 to 159.3 | +1.96 % |
+| line front at half width, ring front starves 1.25 times a cell's, kept | fine | 31 | 41.3 | 40.0 | 38.7 to 39.3 | +1.51 % |
+| the same | coarse | 6 | 164.3 | 159.9 | 154.7 to 164.8 | +0.08 % |
+
+Separate starves changed nothing measurable, so the rest was the idle front's drains on the
+output. Every front's inverter drain stays on the output in both modes, and in the coarse range,
+where the cell is current-limited, that extra capacitance shows almost in full. The kept closing
+cell narrows the line front's inverter to half a cell's and gives the ring front starve devices a
+quarter more current than a cell's, which the idle front does not share. Its rows, the
+coarse rows of the two variants above it and the quarter-width coarse row come from copies of
+the netlist run through benches/trim.py outside signoff, the others from `signoff sim`.
+
+The quarter-width front was not kept because of its delay in line mode. A plain deck of stage 1
+in line mode (tt, fine, code 31, the trim bench's timing deck with the head saved) gave these
+stage delays:
+
+| Closing cell | H4 to H5 (ps) | H5 to C0 (ps) | C0 to C1 (ps) | H4 to C1 (ps) |
+|---|---|---|---|---|
+| first circuit's | 40.2 | 43.8 | 50.0 | 133.9 |
+| own starves, no pass gates | 40.2 | 43.9 | 50.1 | 134.1 |
+| line front at a quarter, pass gates | 46.3 | 101.0 | 79.5 | 226.7 |
+| line front as a cell's, pass gates, ring starves 1.25 times | 48.9 | 75.3 | 51.5 | 175.7 |
+| the same with pass gates three times wider | 68.1 | 76.7 | 52.5 | 197.3 |
+| the same with a pass gate on the PMOS side only (2 um NMOS) | 45.9 | 65.4 | 50.9 | 162.2 |
+| kept: line front at half width, pass gates, ring starves 1.25 times | 47.3 | 81.1 | 61.6 | 189.9 |
+
+The pass gates alone add about 42 ps (one fine cell) to stage 1's head in line mode at this code,
+as a fixed RC that does not scale with the trim, and the kept half-width front brings the head to
+56 ps (1.4 fine cells) over the first circuit's. The front end's copy of the head is built of
+gated cells only, and each amplifier's window cells copy the head the same way, so both now
+fall a cell short unless they copy the closing cell itself. A pass gate on the PMOS side only
+would cost 28 ps, but it relies on the head's last cell resting low in ring mode, which was not
+checked. Holding the idle front off without a series element in the line path is still open.
