@@ -634,9 +634,9 @@ cycle's energy moved by 0.2 %.
 | coarse | hold_energy_pj | 2.613 | |
 
 (kept cell and drivers, `signoff sim records/hold_ci.toml hold`, tt, schematic, with a 10 ps
-cap in both ranges.) With the cap at a quarter of a nominal cell (10 ps fine, 40 ps coarse) the
-same bench on a copy of that netlist, run with one worker, gave 0.431 cell, 2.578 pJ and 116
-CPU-s (fine) and 0.369 cell, 2.618 pJ and 80 CPU-s (coarse).
+cap in both ranges.) With the cap at a quarter of a nominal cell (10 ps fine, 40 ps coarse), on
+the kept closing cell, the same command gave 0.431 cell, 2.578 pJ and 119 CPU-s (fine) and
+0.369 cell, 2.618 pJ and 72 CPU-s (coarse).
 
 The recorded sweep (`make hold`, 22 stops a quarter cell apart from five cells before tap 8, trap
 at reltol 1e-5, cap a twentieth of a nominal cell, tt, schematic) gave:
@@ -655,7 +655,7 @@ One stage cycle of a 15-cell line on its x16 enable pair (reset, window enable, 
 through, and the second reset that restores the cells) takes 2.58 pJ in the fine range and
 2.61 pJ in the coarse range (CI sweep, tt). The earlier figure of 3.23 pJ came from a plain deck
 that also counted the input buffer and the operating point's first reset, so the two are not
-comparable row for row. Three stage lines and the back end's line of 17 switch pairs make about
+comparable row for row. Three stage lines and the back end's line of 16 switch pairs make about
 4.1 such cycles a conversion, which gives about 1.06 mW at 100 MS/s. Scaled as the earlier
 converter runs (2.0 mW for 5.7 pJ a stage cycle) it is 0.90 mW. Both estimates leave out the
 front end's ungated cells and sit within the lines' 1.3 mW. No converter run was made.
