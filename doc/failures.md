@@ -753,9 +753,10 @@ Separate starves changed nothing measurable, so the rest was the idle front's dr
 output. Every front's inverter drain stays on the output in both modes, and in the coarse range,
 where the cell is current-limited, that extra capacitance shows almost in full. The kept closing
 cell narrows the line front's inverter to half a cell's and gives the ring front starve devices a
-quarter more current than a cell's, which the idle front does not share. Its rows, the
-coarse rows of the two variants above it and the quarter-width coarse row come from copies of
-the netlist run through benches/trim.py outside signoff, the others from `signoff sim`.
+quarter more current than a cell's, which the idle front does not share. The coarse rows of the
+two variants above it and the quarter-width coarse row come from copies of the netlist run
+through benches/trim.py outside signoff, the others from `signoff sim` (the kept rows took 292
+and 270 CPU-s).
 
 The quarter-width front was not kept because of its delay in line mode. A plain deck of stage 1
 in line mode (tt, fine, code 31, the trim bench's timing deck with the head saved) gave these
