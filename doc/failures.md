@@ -608,3 +608,174 @@ gain and offsets stay open with these figures.
 With a third of the sum (before the wider drivers, commit 29cf8f4) the ramp bench at tt in the
 fine range (`signoff sim`, schematic) gave 1.73 mW, met, at trim code 31. The wider drivers
 add only their gate charge.
+
+## Held edge, enable drivers and closing cell
+
+### A hold bench for CI
+
+`make hold` runs 22 stops at trap and reltol 1e-5 and costs about 15 CPU-minutes a range, far
+over a block bench's 2 CPU-minutes. The CI sweep (`benches/hold.py ci`, `signoff sim
+records/hold_ci.toml hold`) stops the line at 17 positions an eighth of a cell apart over two
+cells, ends each stopped run once tap 8 has crossed, and runs one stop through a whole stage
+cycle for the energy figure. The line's first input now rests high as in the stage, so the edge
+starts with the enable instead of 5.3 ns later, which shortens every run.
+
+The options were chosen against the same decks at trap, reltol 1e-5 and a 1 ps cap (tt, three
+stops each, plain runs in build/). Trap at reltol 1e-4 with a cap of a quarter of a nominal cell
+moved residue minus stop by 0.016 to 0.024 cell (fine) and 0.010 to 0.019 cell (coarse), and the
+difference between two stops, which is what the spread sees, by 0.008 and 0.009 cell. The stage
+cycle's energy moved by 0.2 %.
+
+| Range | Figure | Value | CPU (s) |
+|---|---|---|---|
+| fine | hold_spread_cells | 0.431 | 123 |
+| fine | hold_energy_pj | 2.578 | |
+| coarse | hold_spread_cells | 0.367 | 159 |
+| coarse | hold_energy_pj | 2.613 | |
+
+(kept cell and drivers, `signoff sim records/hold_ci.toml hold`, tt, schematic, with a 10 ps
+cap in both ranges.) With the cap at a quarter of a nominal cell (10 ps fine, 40 ps coarse), on
+the kept closing cell, the same command gave 0.431 cell, 2.578 pJ and 119 CPU-s (fine) and
+0.369 cell, 2.618 pJ and 72 CPU-s (coarse).
+
+The recorded sweep (`make hold`, 22 stops a quarter cell apart from five cells before tap 8, trap
+at reltol 1e-5, cap a twentieth of a nominal cell, tt, schematic) gave:
+
+| Range | Td (ps) | hold_spread_cells | Dead zone (cells) | Slope, least / greatest | Energy (pJ) | CPU (s) |
+|---|---|---|---|---|---|---|
+| fine | 40.33 | 0.651 | 1.21 | 0.39 / 1.93 | 2.566 | 551 |
+| coarse | 124.73 | 0.661 | 1.89 | 0.11 / 2.20 | 2.601 | 272 |
+
+The spread here runs over every stop whose tap had not fired, up to five cells back, so it is
+larger than the CI sweep's over two cells.
+
+### Supply power of the lines
+
+One stage cycle of a 15-cell line on its x16 enable pair (reset, window enable, resume, one edge
+through, and the second reset that restores the cells) takes 2.58 pJ in the fine range and
+2.61 pJ in the coarse range (CI sweep, tt). The earlier figure of 3.23 pJ came from a plain deck
+that also counted the input buffer and the operating point's first reset, so the two are not
+comparable row for row. Three stage lines and the back end's line of 16 switch pairs make about
+4.1 such cycles a conversion, which gives about 1.06 mW at 100 MS/s. Scaled as the earlier
+converter runs (2.0 mW for 5.7 pJ a stage cycle) it is 0.90 mW. Both estimates leave out the
+front end's ungated cells and sit within the lines' 1.3 mW. No converter run was made.
+
+### What moves a held edge
+
+A plain deck of the hold bench's line (trap, reltol 1e-5, 1 ps cap, tt, kept cell, fine, stop
+1.6 cells before tap 8's crossing, nodes saved in build/) shows the enables and the held
+outputs. The switch thresholds are taken as 0.35 V on EN and 0.85 V on ENB, near the switches'
+threshold voltages from their rails.
+
+| Crossing (ns) | 0.35 V | 0.6 V | 0.85 V |
+|---|---|---|---|
+| EN falls | 1.5330 | 1.5200 | 1.5049 |
+| ENB rises | 1.4803 | 1.5106 | 1.5408 |
+| EN rises | 4.5151 | 4.5283 | 4.5504 |
+| ENB falls | 4.5394 | 4.5067 | 4.4828 |
+
+EN is low below 0.35 V for 2982 ps and ENB high above 0.85 V for 2942 ps, so the PMOS switches
+are held 40 ps (one fine cell) shorter than the NMOS switches. The mid-rail crossings differ by
+9.3 ps at the stop and 21.6 ps at the restart (ENB first at both).
+
+| Node (V) | 50 ps before the stop | 100 ps after it | 20 ps before the restart | 100 ps after it |
+|---|---|---|---|---|
+| cell 6 output, rising | 0.524 | 1.261 | 1.153 | 1.177 |
+| cell 6 PMOS node between inverter and switch | 1.110 | 1.262 | 1.139 | 1.184 |
+| cell 7 output, falling | 1.307 | 0.157 | 0.099 | 0.019 |
+| cell 7 NMOS node between inverter and switch | 0.010 | 0.157 | 0.102 | 0.010 |
+| cell 8 output | 0.011 | 0.616 | 0.578 | 1.096 |
+| cell 8 PMOS node between inverter and switch | 1.234 | 0.775 | 0.451 | 1.151 |
+
+The PMOS switch's channel charge lifts cell 6's rising output by 0.74 V at the stop. That turns
+cell 7's NMOS inverter device fully on, and cell 7's output falls into its own floating stack
+node during the hold. Cell 8's PMOS inverter device then opens and its stack node, resting near
+VDD, shares its charge with cell 8's output, which climbs past its tap's threshold while the line
+is stopped. The edge therefore moves by more than a cell while it is held, and the restart pulls
+the outputs back only in part. The coarse range shows the same sequence (cell 7's output from
+1.11 to 0.35 V at the stop). A table of every tap's crossing after the restart against the
+unstopped line (build/probe, tt, fine) shows that the error is made at the stop and restart and
+then stays the same for every later cell, so the restarted edge runs at its normal speed.
+
+### Attempts on the held edge
+
+All attempts ran the CI sweep on copies of the netlist (tt, fine, code 16, schematic). Sizes are
+NMOS / PMOS. Td is the hold bench's cell delay at code 16; the line bench was run only on the
+kept cell (44.7 / 40.4 / 39.1 ps at codes 0 / 16 / 31, memory 0.003 %, and 199.3 / 122.2 /
+97.4 ps, memory 1.90 % in the coarse range).
+
+| Attempt | Change | hold_spread_cells | hold_energy_pj | Td (ps) | Outcome |
+|---|---|---|---|---|---|
+| kept | switches 8 / 16 um, ENB on one inv_16 | 0.431 | 2.578 | 40.43 | tap 8 fires in the hold for stops up to 1.2 cells before it |
+| 1 | ENB on two inv_16 | 1.403 | 2.810 | 40.52 | ENB now leads EN by 43 ps at the stop and 49 ps at the restart; worse |
+| 2 | half-width dummies on the inverter-side stack nodes only (4 um NMOS on ENB, 8 um PMOS on EN) | 0.648 | 3.197 | 40.20 | the dummies add to the node that shares with the output |
+| 3 | half-width switches, 4 / 8 um | 0.626 | 1.895 | 46.01 | tap 8 fires only within 0.24 cell, and residue minus stop is flat within 0.1 cell from 0.4 to 1.0 cell before the tap, but the cell is 14 % slower |
+| 4 | EN and ENB cross-coupled by two inv_4 | not run | | | crossing probe only: held 2979 against 2934 ps, worse than kept |
+| 5 | ENB on its own inverter, 6.5 / 20 um | 0.439 | 2.542 | 40.57 | held times at the switch thresholds 2981 and 2978 ps, effective stop and restart within 6.6 and 9.6 ps; the spread does not move |
+| 6 | attempts 2 and 5 together | 1.112 | 3.114 | 40.28 | worse |
+
+With attempt 3 the held time of the PMOS switches was still 22 ps short of the NMOS switches'
+(a plain deck as above), the same size as its 0.56-cell hump in residue minus stop, so the
+threshold mismatch of the drivers is what remains once the switch charge is small. With the
+full-size switches of the kept cell, matching the drivers (attempt 5) closed that mismatch and
+left the spread where it was, so the switch charge is what dominates there. Cancelling it with
+dummies adds the charge to the very node that shares with the output, and halving the switches
+costs the speed that the fine range needs at tt (code 31 at 39.1 ps today). No attempt is
+adopted: the kept cell and the kit drivers stay, and the held-edge row stays open at 0.431 cell
+(fine) and 0.367 cell (coarse). A cell whose inverter-side stack node is small against the output
+while the switch stays wide (for example a switch whose channel charge goes to the starve side)
+is the direction left to try.
+
+### The closing cell's idle front in ring mode
+
+In ring mode the line front's input rests low, so its PMOS inverter device joined its stack node
+to the output (review W3). The line front's inverter devices now take their gates through pass
+gates that open only in line mode, and in ring mode a small pull-up and pull-down hold them off.
+Each front also has starve devices of its own. Trim bench at tt (`signoff sim signoff/tdc.toml
+trim`, schematic, each ring stage timed over the whole laps after settling):
+
+| Closing cell | Range | Code | Closing cell (ps) | Cell 1 (ps) | Cells 2 to 8 (ps) | Ring against line |
+|---|---|---|---|---|---|---|
+| first circuit's front (third review) | fine | 31 | 51.1 | 46.9 | 38.5 to 40.4 | +6.0 to +7.4 % |
+| line front held off, starve shared | fine | 31 | 43.7 | 41.4 | 38.7 to 39.4 | +2.62 % |
+| line front held off, own starves | fine | 31 | 43.8 | 41.4 | 38.7 to 39.3 | +2.63 % |
+| the same | coarse | 8 | 185.9 | 176.0 | 146.0 to 156.9 | +4.97 % |
+| line front inverter at half width (2 / 1 um) | fine | 31 | 42.0 | 40.5 | 38.7 to 39.3 | +1.85 % |
+| the same | coarse | 7 | 176.5 | 173.3 | 150.4 to 160.5 | +2.96 % |
+| line front inverter at a quarter (1 / 0.5 um) | fine | 31 | 40.5 | 39.8 | 38.7 to 39.2 | +1.17 % |
+| the same | coarse | 7 | 165.3 | 166.3 | 150.2 to 159.2 | +1.66 % |
+| line front as a cell's, ring front starves 1.25 times a cell's (20 / 40 um) | fine | 31 | 43.1 | 40.9 | 38.7 to 39.3 | +2.27 % |
+| the same | coarse | 7 | 172.1 | 163.1 | 150.3 to 159.3 | +1.96 % |
+| line front at half width, ring front starves 1.25 times a cell's, kept | fine | 31 | 41.3 | 40.0 | 38.7 to 39.3 | +1.51 % |
+| the same | coarse | 6 | 164.3 | 159.9 | 154.7 to 164.8 | +0.08 % |
+
+Separate starves changed nothing measurable, so the rest was the idle front's drains on the
+output. Every front's inverter drain stays on the output in both modes, and in the coarse range,
+where the cell is current-limited, that extra capacitance shows almost in full. The kept closing
+cell narrows the line front's inverter to half a cell's and gives the ring front starve devices a
+quarter more current than a cell's, which the idle front does not share. The coarse rows of the
+two variants above it and the quarter-width coarse row come from copies of the netlist run
+through benches/trim.py outside signoff, the others from `signoff sim` (the kept rows took 292
+and 270 CPU-s).
+
+The quarter-width front was not kept because of its delay in line mode. A plain deck of stage 1
+in line mode (tt, fine, code 31, the trim bench's timing deck with the head saved) gave these
+stage delays:
+
+| Closing cell | H4 to H5 (ps) | H5 to C0 (ps) | C0 to C1 (ps) | H4 to C1 (ps) |
+|---|---|---|---|---|
+| first circuit's | 40.2 | 43.8 | 50.0 | 133.9 |
+| own starves, no pass gates | 40.2 | 43.9 | 50.1 | 134.1 |
+| line front at a quarter, pass gates | 46.3 | 101.0 | 79.5 | 226.7 |
+| line front as a cell's, pass gates, ring starves 1.25 times | 48.9 | 75.3 | 51.5 | 175.7 |
+| the same with pass gates three times wider | 68.1 | 76.7 | 52.5 | 197.3 |
+| the same with a pass gate on the PMOS side only (2 um NMOS) | 45.9 | 65.4 | 50.9 | 162.2 |
+| kept: line front at half width, pass gates, ring starves 1.25 times | 47.3 | 81.1 | 61.6 | 189.9 |
+
+The pass gates alone add about 42 ps (one fine cell) to stage 1's head in line mode at this code,
+as a fixed RC that does not scale with the trim, and the kept half-width front brings the head to
+56 ps (1.4 fine cells) over the first circuit's. The front end's copy of the head is built of
+gated cells only, and each amplifier's window cells copy the head the same way, so both now
+fall a cell short unless they copy the closing cell itself. A pass gate on the PMOS side only
+would cost 28 ps, but it relies on the head's last cell resting low in ring mode, which was not
+checked. Holding the idle front off without a series element in the line path is still open.
