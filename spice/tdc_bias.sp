@@ -44,8 +44,10 @@ XINV RANGEB RANGE VDD VSS sg13g2_inv_1              ; static select, smallest in
 * The time amplifier takes a current that is: one unit carries a third of the sum (fine) or a
 * quarter (coarse). The amplifiers' mirrors run all the time, so at the whole sum the three
 * took 1.3 mW at tt, code 31.
-XTF VBT VBT VSS VSS sg13_lv_nmos w=1u l=1u m=3     ; three units of the amplifier's mirrors
-XTC VBT VBT TC VSS sg13_lv_nmos w=1u l=1u         ; one more unit in the coarse range
+XTF TS VBT VSS VSS sg13_lv_nmos w=1u l=1u m=8     ; eight units of the amplifier's mirrors
+XTFC VBT VBT TS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=8 ; their self-cascodes, as in the amplifier
+XTC TCS VBT TC VSS sg13_lv_nmos w=1u l=1u m=3     ; three more units in the coarse range
+XTCC VBT VBT TCS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=3 ; their self-cascodes
 XTCS TC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u    ; source switch
 
 * DECOUPLING

@@ -1,17 +1,17 @@
-* A PMOS on the input against an NMOS mirror of a shared reference branch, whose PMOS sits on
-* VTH, so the trip point is VTH at every corner and range, with no bias from the amplifier.
-* The keeper holds a tripped comparator until the next reset, whatever the input returns to.
-.subckt tdc_comp VDD VSS INP NREF CLR ABOVE
+* An NMOS on the capacitor against a PMOS load from a PMOS diode, then an inverter
+* skewed to trip low on that node. A trip opens the input's source switch, so the load holds it
+* until the next reset whatever the capacitor is returned to, and a tripped comparator draws
+* no current.
+.subckt tdc_comp VDD VSS INP PC CLR TRIP TRIPB
 
 * INPUT STAGE
-XP BELOW INP VDD VDD sg13_lv_pmos w=1u l=0.5u        ; as the reference PMOS, about 12 uA at VTH (tt)
-XN BELOW NREF VSS VSS sg13_lv_nmos w=1u l=0.5u       ; mirror of the reference diode
-
-* LATCH
-XK BELOW ABOVE VDD VDD sg13_lv_pmos w=0.15u l=0.5u   ; keeper, beats the mirror's pull once tripped
-XC BELOW CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; reset, beats the keeper
+XN BELOW INP NS VSS sg13_lv_nmos w=0.5u l=0.5u       ; wider than the VP diode, so it trips below VP
+XS NS TRIPB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; source switch, opens on the trip
+XP BELOW PC VDD VDD sg13_lv_pmos w=4u l=1u ng=2      ; half a PMOS unit
+XC BELOW CLR VSS VSS sg13_lv_nmos w=1u l=0.13u       ; reset, beats the load
 
 * OUTPUT
-XAP ABOVE BELOW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ; weak PMOS puts the threshold near the mirror level
-XAN ABOVE BELOW VSS VSS sg13_lv_nmos w=1u l=0.13u    ; strong NMOS, fast trip edge
+XIN TRIPB BELOW VSS VSS sg13_lv_nmos w=1u l=0.13u    ; strong NMOS, trips near 0.3 V
+XIP TRIPB BELOW VDD VDD sg13_lv_pmos w=0.15u l=1u    ; weak PMOS
+XO TRIP TRIPB VDD VSS sg13g2_inv_1                   ; drives the clamp, the dump and the output
 .ends tdc_comp
