@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy hold clean
+.PHONY: all run test signoff check ramp-corners cal accuracy hold ta-block ta-accuracy clean
 
 all: cosim
 
@@ -50,6 +50,14 @@ hold: cosim
 	for coarse in 0 1; do \
 	  signoff sim records/hold.toml hold --corner $(CORNER) --at coarse=$$coarse --samples 0; \
 	done
+
+# The time amplifier alone on driven RESEN and FIRED
+ta-block:
+	signoff sim records/ta_block.toml ta_block --corner $(CORNER) --at coarse=$(COARSE) --samples 0
+
+# The ta bench at the tight reference its step cap was chosen against
+ta-accuracy: cosim
+	TDC_TA_TMAX=1p signoff sim records/ta_accuracy.toml ta --corner $(CORNER) --at coarse=$(COARSE) --samples 0
 
 clean:
 	rm -rf build

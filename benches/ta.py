@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 
+import os
+
 import numpy as np
 
 from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run, waveform
@@ -10,8 +12,10 @@ HEAD = 6          # head cells and the closing cell ahead of cell 1
 WINDOW = 10e-9
 LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every corner
 TAPS = [f"v(xdut.c{k})" for k in range(9)]
-AIMS = [1.5, 4.5, 6.0]  # stop positions at which the input width is calibrated
 WARMUP = 4.0            # stop position of the first, unmeasured window
+# Step cap of every transient, chosen against trap at reltol 1e-5 with a 1 ps cap (make ta-accuracy)
+TMAX = os.environ.get("TDC_TA_TMAX", "20p")
+LEVELS = ["v(vbt)", "v(xta.pg)", "v(xta.von)", "v(xta.vp)", "v(xta.pcm)", "v(xta.pcr)"]
 
 
 def positions(corner):
@@ -55,7 +59,7 @@ xload outb out vdd vdd 0 sg13g2_and2_1
 set wr_singlescale
 set wr_vecnames
 save {" ".join(p[2:-1] for p in probes)}
-tran 5p {stop:.4e}
+tran 5p {stop:.4e} 0 {TMAX}
 wrdata ta.txt {" ".join(probes)}
 .endc
 """
@@ -85,8 +89,9 @@ def residue(wave, k, level):
 
 
 def calibrate(corner, extra):
-    """Tap times of a pulse that runs through the line, then the stop position of a pulse aimed
-    at x = 5.5, read from the first tap that fires when the line resumes."""
+    """Tap times of a pulse that runs through the line. The stop positions follow from them; the
+    gain is fitted against the residue measured at the amplifier, so a held edge that restarts a
+    little off its position moves a point along the line, not off it."""
     level = corner.vdd / 2
     probes = ["v(xdut.en)"] + TAPS
     long = min((HEAD + 12) * corner.td_nominal * 1.6, 3.4e-9)
@@ -97,30 +102,7 @@ def calibrate(corner, extra):
     if not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
         raise BenchError(f"tap times out of order: {taps}")
     td = (taps[6] - taps[2]) / 4
-    enable = taps[0] - HEAD * td
-
-    # A held edge's position against the input width is not one straight line (the enables'
-    # kick moves a held edge by an amount that depends on where it stopped), so the offset is
-    # read at three aims, one in each decision interval, and interpolated between them.
-    widths = [long] + [stop_width(taps, td, aim) for aim in AIMS]
-    wave = simulate(corner, extra, "ta_stop", "Time amplifier bench, stop positions", widths,
-                    probes, len(AIMS) * WINDOW + 8.5e-9)
-    shifts = []
-    for k, aim in enumerate(AIMS, 1):
-        resume = edge_time(wave, "v(xdut.en)", level, "rise", after=k * WINDOW + WINDOW / 2)
-        close = max(t for t in crossings(wave, "v(xdut.en)", level, "fall") if t < resume)
-        # A tap that crossed while the line was held was pushed over by the enables' kick, and
-        # its crossing at the restart does not time the edge, so the first clean tap does.
-        first = []
-        for n, name in enumerate(TAPS):
-            times = [t for t in crossings(wave, name, level, "either") if close < t < (k + 1) * WINDOW]
-            if times and min(times) > resume:
-                first.append((min(times), n))
-        if not first:
-            raise BenchError(f"no tap fired after the line resumed at aim {aim}")
-        time, n = min(first)
-        shifts.append(n - (time - resume - enable) / td - aim)
-    return taps, td, shifts
+    return taps, td
 
 
 def stop_width(taps, td, x):
@@ -131,16 +113,66 @@ def stop_width(taps, td, x):
     return float(np.interp(x, np.arange(9), taps))
 
 
+def levels(corner, extra):
+    """One amplifier on a supply of its own with the bias: the supply current at rest and once
+    both comparators have tripped, then a trim step (code 16 to 17) 20 ns after the conversion with RESEN low, and each
+    level's distance from its final value 10 ns after the step."""
+    step, stop = 30e-9, 80e-9
+    body = f"""
+vdd vdd 0 {corner.vdd}
+vdda vdda 0 {corner.vdd}
+iref vdd iref dc 20u
+rsrc vdd iref 10meg
+vrange range 0 {corner.coarse * corner.vdd}
+vtrim trims 0 pwl(0 0 {step:.4e} 0 {step + 50e-12:.4e} {corner.vdd})
+rtrim trims trimr 50
+xtrim trim0 trimr vdd 0 sg13g2_buf_1
+xbias vdd 0 iref range trim0 0 0 0 vdd vbn vbp vbt tdc_bias
+vres ress 0 pwl(0 0 5n 0 5.03n {corner.vdd} 10n {corner.vdd} 10.03n 0)
+xres resen ress vdd 0 sg13g2_buf_1
+vfir firs 0 pwl(0 0 5.1n 0 5.13n {corner.vdd} 10n {corner.vdd} 10.03n 0)
+xfir fired firs vdd 0 sg13g2_buf_1
+xta vdda 0 vbt vbn vbp resen fired out tdc_ta
+xload outl out vdd vdd 0 sg13g2_and2_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vdda#branch {" ".join(p[2:-1] for p in LEVELS)}
+tran 5p {stop:.4e} 0 50p
+wrdata ta_levels.txt vdda#branch {" ".join(LEVELS)}
+.endc
+"""
+    run(corner, "ta_levels", deck("Time amplifier levels after a trim step", corner, body, extra))
+    wave = waveform(corner, "ta_levels", ["vdda#branch"] + LEVELS)
+    if wave.time[-1] < stop * 0.999:
+        raise BenchError("the levels transient ended early")
+    time, supply = wave.time, -wave.signal("vdda#branch")
+
+    def mean(start, end):
+        inside = (time >= start) & (time <= end)
+        return float(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    rest, held = mean(3e-9, 5e-9), mean(9e-9, 10e-9)
+    settle = 0.0
+    for name in LEVELS:
+        signal = wave.signal(name)
+        final = float(np.interp(stop, time, signal))
+        settle = max(settle, abs(float(np.interp(step + 10e-9, time, signal)) - final) / abs(final))
+    return {"ta_static_ua": max(rest, held) * 1e6, "ta_rest_ua": rest * 1e6, "ta_held_ua": held * 1e6,
+            "ta_settle_pct": settle * 100}
+
+
 def main():
     corner = corner_from_env()
     # The drawn stage's own configuration lists no bias, so its schematic is included here.
     extra = [] if ".subckt tdc_bias " in corner.netlist.read_text().lower() else ["spice/tdc_bias.sp"]
-    taps, td, shifts = calibrate(corner, extra)
+    taps, td = calibrate(corner, extra)
 
-    # The first window is not measured: it lets the switch level VON settle, which otherwise
-    # drifts over the first few conversions. Large and small residues alternate for the rest.
+    # The first window is not measured: it lets the amplifier's levels settle from the operating
+    # point. Large and small residues alternate for the rest.
     xs = [WARMUP] + positions(corner)
-    widths = [stop_width(taps, td, x - float(np.interp(x, AIMS, shifts))) for x in xs]
+    widths = [stop_width(taps, td, x) for x in xs]
     wave = simulate(corner, extra, "ta", "Time amplifier through one stage", widths,
                     ["v(out)", "v(xdut.resen)", "v(xdut.fired)"])
     time, out = wave.time, wave.signal("v(out)")
@@ -169,6 +201,8 @@ def main():
         for k, (r, o) in enumerate(zip(residues, outputs)):
             figures[f"residue_td_{k}"] = r / td
             figures[f"output_td_{k}"] = o / td
+    if not corner.seed:
+        figures.update(levels(corner, extra))
     figures["cpu_s"] = cpu_seconds()
     print_figures(figures)
 

@@ -5,9 +5,9 @@
 .subckt tdc_comp VDD VSS INP PC CLR TRIP TRIPB
 
 * INPUT STAGE
-XN BELOW INP NS VSS sg13_lv_nmos w=0.5u l=0.5u       ; wider than the VP diode, so it trips below VP
+XN BELOW INP NS VSS sg13_lv_nmos w=1u l=0.5u         ; wider than the VP diode, so it trips below VP
 XS NS TRIPB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; source switch, opens on the trip
-XP BELOW PC VDD VDD sg13_lv_pmos w=4u l=1u ng=2      ; half a PMOS unit
+XP BELOW PC VDD VDD sg13_lv_pmos w=8u l=1u ng=2      ; one PMOS unit, as its diode
 XC BELOW CLR VSS VSS sg13_lv_nmos w=1u l=0.13u       ; reset, beats the load
 
 * OUTPUT

@@ -17,7 +17,7 @@ XPC2 T PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=2        ; charge unit two
 * side takes the current. VON follows VDD, which keeps the charge units out of triode at 1.08 V.
 XVF VON VBT VSS VSS sg13_lv_nmos w=1u l=2u                 ; about half a VBT unit
 XVD VON VON VDD VDD sg13_lv_pmos w=0.5u l=2u               ; weak diode, overdrive above the switches'
-XCVON VON VSS cap_cmim w=6u l=6u                           ; about 60 fF against the switch gates
+XCVON VON VSS cap_cmim w=4u l=4u                           ; about 30 fF against the switch gates, settles in 10 ns
 
 * CHARGE
 * The charge current sits on the main capacitor from the reset until the window closes, so the
@@ -48,19 +48,19 @@ XSXR CAPR VDD VDD VDD sg13_lv_pmos w=2u l=0.3u             ; off copy of the cha
 XC CAP VSS cap_cmim w={cmim} l={cmim}                      ; about 15 fF, 20 fF with the switches
 XCR CAPR VSS cap_cmim w={cmim} l={cmim}                    ; replica, same
 XRM CAP RESENB VP VSS sg13_lv_nmos w=2u l=0.13u            ; precharge, low resistance
-XRMP CAP RB VP VDD sg13_lv_pmos w=4u l=0.13u               ; PMOS half, returns the NMOS charge
+XRMP CAP RB VP VDD sg13_lv_pmos w=2u l=0.13u               ; PMOS half, returns the NMOS charge
 XRR CAPR RESENB VP VSS sg13_lv_nmos w=2u l=0.13u           ; replica, as the main
-XRRP CAPR RB VP VDD sg13_lv_pmos w=4u l=0.13u              ; replica, as the main
+XRRP CAPR RB VP VDD sg13_lv_pmos w=2u l=0.13u              ; replica, as the main
 XKM CAP TRIPM VP VSS sg13_lv_nmos w=0.3u l=0.13u          ; holds a tripped capacitor
 XKR CAPR TRIPR VP VSS sg13_lv_nmos w=0.3u l=0.13u         ; replica, as the main
 
 * COMPARATOR BIAS
 * Each comparator takes its load current from a diode of its own, so neither the charge switches'
 * edges nor the replica's trip move the bias of a comparator that is still running.
-XFPM PCM VBT VSS VSS sg13_lv_nmos w=1u l=2u                ; about half a VBT unit
-XPPM PCM PCM VDD VDD sg13_lv_pmos w=4u l=1u ng=2           ; half a PMOS unit
-XFPR PCR VBT VSS VSS sg13_lv_nmos w=1u l=2u                ; replica, as the main
-XPPR PCR PCR VDD VDD sg13_lv_pmos w=4u l=1u ng=2           ; replica, as the main
+XFPM PCM VBT VSS VSS sg13_lv_nmos w=1u l=1u                ; one VBT unit, for a fast trip
+XPPM PCM PCM VDD VDD sg13_lv_pmos w=8u l=1u ng=2           ; one PMOS unit
+XFPR PCR VBT VSS VSS sg13_lv_nmos w=1u l=1u                ; replica, as the main
+XPPR PCR PCR VDD VDD sg13_lv_pmos w=8u l=1u ng=2           ; replica, as the main
 
 * PRECHARGE LEVEL
 * VP is the comparators' input device at twice their current, so it sits a fixed step above
@@ -78,7 +78,8 @@ XOUT OUT TRIPBR TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, ma
 * The window closes three cells after DONE = RESEN AND FIRED, so K is six cells plus the
 * difference between the two switch paths.
 XSTART START RESEN VDD VDD VSS sg13g2_and2_1               ; as DONE, so both window edges pass one and2
-XBR RB START VDD VSS sg13g2_buf_1                           ; precharge PMOS gates
+XSD STARTD START VDD VSS sg13g2_buf_1                       ; opens the window later by the gates after the cells
+XBR RB STARTD VDD VSS sg13g2_buf_1                          ; precharge PMOS gates
 XRB RESENB RB VDD VSS sg13g2_inv_1                         ; precharge NMOS gates and resets
 XDONE DONE RESEN FIRED VDD VSS sg13g2_and2_1               ; a tap fired before RESEN gives zero
 XD1 VDD VSS DONE D1 TD1 VDD VSS VSS VDD VBN VBP tdc_cell   ; window cell one, always enabled
