@@ -41,14 +41,13 @@ XINV RANGEB RANGE VDD VSS sg13g2_inv_1              ; static select, smallest in
 
 * AMPLIFIER RANGE DIODE
 * The fine cells run near their speed limit, so their delay is not inverse to the current.
-* The time amplifier takes a current that is: one unit carries a third of the sum (fine) or a
-* quarter (coarse). The amplifiers' mirrors run all the time, so at the whole sum the three
-* took 1.3 mW at tt, code 31.
+* The time amplifier takes a current that is: one unit carries an eighth of the sum in both
+* ranges. A smaller coarse unit left the comparators too slow for the coarse window, whose
+* residue and doubled output already take most of the time to the next reset. The amplifiers'
+* mirrors run all the time, so the unit sets their supply current. Each unit is self-cascoded,
+* as the amplifier's feed and sinks are.
 XTF TS VBT VSS VSS sg13_lv_nmos w=1u l=1u m=8     ; eight units of the amplifier's mirrors
 XTFC VBT VBT TS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=8 ; their self-cascodes, as in the amplifier
-XTC TCS VBT TC VSS sg13_lv_nmos w=1u l=1u m=3     ; three more units in the coarse range
-XTCC VBT VBT TCS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=3 ; their self-cascodes
-XTCS TC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u    ; source switch
 
 * DECOUPLING
 XCN VBN VSS cap_cmim w=20u l=20u                   ; about 0.6 pF, holds VBN against gate kick-back

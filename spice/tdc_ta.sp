@@ -17,7 +17,7 @@ XPC2 T PG VDD VDD sg13_lv_pmos w={wpu} l={lpu} ng=2        ; charge unit two
 * side takes the current. VON follows VDD, which keeps the charge units out of triode at 1.08 V.
 XVF VON VBT VSS VSS sg13_lv_nmos w=1u l=2u                 ; about half a VBT unit
 XVD VON VON VDD VDD sg13_lv_pmos w=0.5u l=2u               ; weak diode, overdrive above the switches'
-XCVON VON VSS cap_cmim w=4u l=4u                           ; about 30 fF against the switch gates, settles in 10 ns
+XCVON VON VSS cap_cmim w=4u l=4u                           ; about 30 fF against the switch gates
 
 * CHARGE
 * The charge current sits on the main capacitor from the reset until the window closes, so the
@@ -75,8 +75,9 @@ XCR2 VDD VSS CAPR PCR RESENB TRIPR TRIPBR tdc_comp          ; replica, identical
 XOUT OUT TRIPBR TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, main not yet
 
 * CHARGE WINDOW
-* The window closes three cells after DONE = RESEN AND FIRED, so K is six cells plus the
-* difference between the two switch paths.
+* The window opens when the precharge switches release, through an and2 and two buffers, and
+* closes three cells after DONE = RESEN AND FIRED. The added buffer takes out most of the
+* fixed time that the comparators and switch drivers add, so K comes near six cells.
 XSTART START RESEN VDD VDD VSS sg13g2_and2_1               ; as DONE, so both window edges pass one and2
 XSD STARTD START VDD VSS sg13g2_buf_1                       ; opens the window later by the gates after the cells
 XBR RB STARTD VDD VSS sg13g2_buf_1                          ; precharge PMOS gates

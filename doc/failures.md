@@ -608,3 +608,35 @@ gain and offsets stay open with these figures.
 With a third of the sum (before the wider drivers, commit 29cf8f4) the ramp bench at tt in the
 fine range (`signoff sim`, schematic) gave 1.73 mW, met, at trim code 31. The wider drivers
 add only their gate charge.
+
+## Time amplifier for 60 devices and 60 uA
+
+The amplifier of the sections above drew 174 uA at tt and held about 130 devices, and its levels
+sat on MIM capacitors fed by a few microamperes. It was rebuilt with fewer, smaller branches. The
+unit is now an eighth of the trimmed sum (fine) or an eleventh (coarse), so the amplifier's
+mirrors take about five units. The charge current (two PMOS units) stays on the main capacitor
+from the reset until the window closes, so the window opens by the precharge switches alone. Both
+sinks (one NMOS unit each) stay on their capacitors until their own trip, and a tripped capacitor
+is returned to VP and held. K comes from three always-enabled gated cells. The attempts below were
+run on the block bench (`make ta-block`, benches/ta_block.sp, driven RESEN and FIRED, residues of 0
+to 4.5 Td) at tt, fine range, schematic, unless named otherwise. The block bench counts K in its
+own window cells, which run at 37.7 ps (fine) and 110 ps (coarse) against the line's 40.5 and
+123 ps.
+
+| Attempt | Gain | K (cells) | What the waveforms showed |
+|---|---|---|---|
+| NMOS-input comparator, PMOS load 2/0.5 um on the charge diode | no output | none | the short load carried about 0.1 uA at the diode's gate voltage, so no comparator tripped in the window |
+| load 4/1 um | 2.43 | 14.6 | feed current 1.135 times the sink's: the 1/1 um units have little output resistance, and the feed's drain sat at 0.73 V against the sinks' 0.45 V |
+| cascodes on a VNC diode (0.3/8 um) | 2.43 to 2.66 | 15 | VNC moved 20 to 35 mV whenever the replica's sink left saturation after its crossing, and moved the main sink with it |
+| self-cascoded units on VBT, VNC removed (the bias diode self-cascoded alike) | 2.35 | 16.5 | the incremental gain fell from 2.33 to 2.03 as the window grew; the main comparator's delay grew by up to 167 ps with the main's peak |
+| a private load diode for each comparator | 2.18 | 14.3 | comparator delays within 20 ps of each other at every residue: the replica's trip had kicked the shared load bias while the main was still running |
+| comparator reset on the input's source path instead of the output node | broken | none | outputs of 0.36 to 0.44 ns at every residue; reverted |
+| level shift in the feed (FX near the capacitors), switches 0.3 um long | 2.28 | 10.2 | DC ratio of charge to sink 1.994, but the charge units ran 0.12 V from triode (T at 1.07 V while VON was pumped by the switch edges) |
+| VON diode 0.5/2 um (T at 0.93 V) | 2.04 | 10.5 | the dynamic ratio came to within 2 % |
+| comparator input 0.5/0.5 um, VP step about 40 mV | 1.965 | 8.0 | coarse 1.993, K 6.2 |
+| comparators at one unit, window opened one buffer later (kept) | 1.998 | 6.8 | coarse 2.035, K 6.0; the replica trips 2.2 ns after RESEN in the coarse range |
+| VON and VP decoupling and the start and2 removed, for 60 devices | 2.037 | 12.3 | coarse 2.078, K 8.6; reverted |
+
+A common transient on both capacitors after the precharge release does not cancel when it overlaps
+the window: the first attempts read the block gain from windows that closed inside it. The fixes
+that counted were those that kept shared levels still while either comparator was running.
