@@ -135,21 +135,23 @@ pushes partly switched outputs on at the stop and back at the restart, which lea
 of about one cell (fine) to two (coarse) below the residues that reach the amplifier (`make
 hold`, review H1, doc/failures.md).
 
-The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a mirror of the trimmed
-sum that is divided by three in the fine range and by four in the coarse range, because its
-mirrors run all the time and set most of the supply power. Its main and replica capacitors rest on a
-precharge level until RESEN. From RESEN each is discharged by one sink unit until its own
-comparator trips, and the main one also takes two source units during a charge window that
-closes four always-enabled cells after the selected tap fires. The output runs from the
-replica's trip to the main one's, which is twice the window, so both comparator delays cancel.
-A tripped capacitor is clamped until the next conversion, so the stage has one operating point.
+The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a self-cascoded mirror
+of the trimmed sum divided by eight in both ranges, because its mirrors run all the time and set
+most of its supply current (about 42 uA at tt, fine, code 16, from the ta bench's transient). Its
+main and replica capacitors rest on a precharge level until RESEN. The main one takes two charge
+units from the reset until a window that closes three always-enabled cells after the selected
+tap fires, and from the reset each capacitor is discharged by one sink unit until its own
+comparator trips. The output runs from the replica's trip to the main one's, which is twice the
+window, so both comparator delays cancel. Each comparator has a load diode of its own. A tripped
+capacitor is returned to the precharge level and held until the next conversion, so the stage
+has one operating point. The amplifier holds 40 devices of its own, 12 transistors in its two
+comparators, 8 kit gates and 3 gated cells (63 when each kit gate and cell counts as one).
 
 ## Where this circuit departs from the plan
 
 - The bias has a third output, VBT, for the time amplifiers. The fine cells run close to their
   speed limit, so their delay is not inverse to the starve current, and the amplifiers need a
-  current that is (one unit carries a third of the trimmed sum in the fine range, a quarter in
-  coarse).
+  current that is (one unit carries an eighth of the trimmed sum in both ranges).
 - A gated cell's enable switch sits between the inverter and the starve device, so the starve
   gates stay on VBN and VBP and no gating charge is drawn from the bias.
 - The reset pulse starts one delay gate after the phase rises, so START is accepted from

@@ -640,3 +640,37 @@ own window cells, which run at 37.7 ps (fine) and 110 ps (coarse) against the li
 A common transient on both capacitors after the precharge release does not cancel when it overlaps
 the window: the first attempts read the block gain from windows that closed inside it. The fixes
 that counted were those that kept shared levels still while either comparator was running.
+
+### The rebuilt amplifier in the stage
+
+The ta bench in the stage (`signoff sim signoff/tdc.toml ta --corner tt --at coarse=0 --samples 0`,
+schematic, step cap 20 ps) gave a gain of 1.979 in the fine range, an offset of +0.26 cells
+against the six-cell head, a spread of 0.109 cells and a largest deviation of 0.050 cells. The
+supply current of one amplifier, from the bench's own transient at code 16, was 41.8 uA at rest
+and 38.2 uA once both comparators had tripped.
+
+In the coarse range the outputs are cut by the next reset. RESEN is high in the stage from 6.66 to
+10.39 ns, 3.7 ns, and the replica trips about 2.2 ns after RESEN (0.3 ns to its crossing, then
+1.6 to 1.9 ns in the comparator at the coarse slope), so no output ends later than about 12
+coarse cells after it starts. Residues of 4.9 and 6.0 Td gave 11.9 and 12.0 cells, and the fit
+read 1.32. With the coarse unit at an eleventh of the sum the same cut came at about 9 cells
+(gain 0.80), so the unit is now an eighth in both ranges. The three zero residues and those of 2.9 and 3.2 Td lie on a slope of 2.03 with K at
+5.07 cells. A comparator that trips within about 1 ns of its crossing at the coarse slope would
+bring every output inside the window; it is not built yet.
+
+Ten nanoseconds after a trim step (code 16 to 17, RESEN low) VP was 0.63 % from its final value
+(0.06 % after 20 ns), and every other level of the amplifier (VBT, PG, VON and both comparator
+diodes) within 0.07 %. VP takes, at rest, the difference between the main capacitor's net charge
+current and the replica's sink, and a trim step upsets it while the two mirrors settle at
+different rates. VP only sets where both capacitors start, so it does not enter the output
+width, but it misses the 0.2 % of the settling budget.
+
+The amplifier holds 40 devices of its own (36 transistors, 4 capacitors), 12 transistors in its
+two comparators, 8 kit gates and 3 gated cells: 63 when each kit gate and cell counts as one,
+three over the 60 of the budget. Removing the VON and VP capacitors and the start and2 to reach 60
+moved K and the coarse gain (table above) and was not adopted.
+
+The planted fault (tests/faults/ta_half_discharge.patch, applied with `patch -p1` to a copy of
+this tree) moved ta_gain at tt in the fine range to 0.271: with the main sink at half a unit the
+main capacitor discharges at half the rate, and every output ran to the next reset (about 30
+cells), so the row catches it.
