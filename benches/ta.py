@@ -13,7 +13,8 @@ WINDOW = 10e-9
 LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every corner
 TAPS = [f"v(xdut.c{k})" for k in range(9)]
 WARMUP = 4.0            # stop position of the first, unmeasured window
-# Step cap of every transient, chosen against trap at reltol 1e-5 with a 1 ps cap (make ta-accuracy)
+# Step cap of the stage transients. Against the same bench at trap, reltol 1e-5 and a 1 ps cap
+# (make ta-accuracy) the gain moved by 0.7 %, more than the 0.2 % of the budget.
 TMAX = os.environ.get("TDC_TA_TMAX", "20p")
 LEVELS = ["v(vbt)", "v(xta.pg)", "v(xta.von)", "v(xta.vp)", "v(xta.pcm)", "v(xta.pcr)"]
 

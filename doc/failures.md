@@ -674,3 +674,20 @@ The planted fault (tests/faults/ta_half_discharge.patch, applied with `patch -p1
 this tree) moved ta_gain at tt in the fine range to 0.271: with the main sink at half a unit the
 main capacitor discharges at half the rate, and every output ran to the next reset (about 30
 cells), so the row catches it.
+
+### Step cap of the ta bench
+
+The bench runs with the configuration's options (gear, reltol 1e-4, KLU) and a 20 ps step cap on
+the stage transients, 270 CPU-s at tt in the fine range on a shared machine, over the 2-minute
+budget. The same bench at trap, reltol 1e-5 and a 1 ps cap (`make ta-accuracy`,
+records/ta_accuracy.toml, 1869 CPU-s) gave the figures below at tt in the fine range. The coarse
+unit change that followed does not conduct in the fine range.
+
+| Options and cap | ta_gain | ta_offset_cells | ta_offset_spread_cells | ta_dev_cells |
+|---|---|---|---|---|
+| gear, reltol 1e-4, KLU, 20 ps | 1.9786 | 0.259 | 0.109 | 0.050 |
+| trap, reltol 1e-5, KLU, 1 ps | 1.9652 | 0.503 | 0.155 | 0.054 |
+
+The gain moved by 0.68 %, over the 0.2 % that the budget allows, and the offset by a quarter
+cell. Which of the options and the cap makes the difference was not separated; the cap is not
+yet chosen to the budget, and the 20 ps run's figures carry that error.
