@@ -691,3 +691,27 @@ unit change that followed does not conduct in the fine range.
 The gain moved by 0.68 %, over the 0.2 % that the budget allows, and the offset by a quarter
 cell. Which of the options and the cap makes the difference was not separated; the cap is not
 yet chosen to the budget, and the 20 ps run's figures carry that error.
+
+### The ta bench at every corner
+
+One run of `signoff sim signoff/tdc.toml ta --corner C --at coarse=R --samples 0` each
+(schematic, trim code 16, 20 ps step cap). The supply current is one amplifier's at rest, from the
+bench's transient; settling is the largest distance of a level from its final value 10 ns after
+a trim step (VP in every run).
+
+| Corner, range | ta_gain | ta_offset_cells | spread (cells) | deviation (cells) | Supply (uA) | Settling (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, fine | 1.979 | +0.26 | 0.109 | 0.050 | 41.8 | 0.63 | 270 |
+| tt, coarse | 1.316 | -2.08 | 5.20 | 1.67 | 41.8 | 0.62 | 246 |
+| slow, fine | 0.043 | -3.95 | 8.26 | 0.063 | 36.7 | 0.51 | 244 |
+| slow, coarse | 0.011 | -9.00 | 11.7 | 0.058 | 36.7 | 0.52 | 186 |
+| fast, fine | 2.064 | +0.27 | 0.385 | 0.120 | 46.1 | 0.81 | 266 |
+| fast, coarse | 2.050 | -1.13 | 0.325 | 0.139 | 46.1 | 0.81 | 259 |
+
+Only tt fine meets its gain row. At tt coarse and at the slow corner the outputs are cut by the
+next reset: at slow, fine, RESEN is high from 7.44 to 10.59 ns in the stage and the replica trips
+2.2 ns after it, so every output lasts about 5 cells whatever the residue. The slow fine run
+also showed an output pulse of 0.9 ns during the rest of its third window (22.23 to 23.13 ns),
+which is not explained yet. At the fast corner the outputs fit, the gain reads 2.06 (fine) and
+2.05 (coarse), and K sits 1.1 cells short in the coarse range, where the always-enabled window
+cells run faster than the line's.
