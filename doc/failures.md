@@ -779,3 +779,110 @@ gated cells only, and each amplifier's window cells copy the head the same way, 
 fall a cell short unless they copy the closing cell itself. A pass gate on the PMOS side only
 would cost 28 ps, but it relies on the head's last cell resting low in ring mode, which was not
 checked. Holding the idle front off without a series element in the line path is still open.
+
+## Time amplifier for 60 devices and 60 uA
+
+The amplifier of the sections above drew 174 uA at tt and held about 130 devices, and its levels
+sat on MIM capacitors fed by a few microamperes. It was rebuilt with fewer, smaller branches. The
+unit is now an eighth of the trimmed sum (fine) or an eleventh (coarse), so the amplifier's
+mirrors take about five units. The charge current (two PMOS units) stays on the main capacitor
+from the reset until the window closes, so the window opens by the precharge switches alone. Both
+sinks (one NMOS unit each) stay on their capacitors until their own trip, and a tripped capacitor
+is returned to VP and held. K comes from three always-enabled gated cells. The attempts below were
+run on the block bench (`make ta-block`, benches/ta_block.sp, driven RESEN and FIRED, residues of 0
+to 4.5 Td) at tt, fine range, schematic, unless named otherwise. The block bench counts K in its
+own window cells, which run at 37.7 ps (fine) and 110 ps (coarse) against the line's 40.5 and
+123 ps.
+
+| Attempt | Gain | K (cells) | What the waveforms showed |
+|---|---|---|---|
+| NMOS-input comparator, PMOS load 2/0.5 um on the charge diode | no output | none | the short load carried about 0.1 uA at the diode's gate voltage, so no comparator tripped in the window |
+| load 4/1 um | 2.43 | 14.6 | feed current 1.135 times the sink's: the 1/1 um units have little output resistance, and the feed's drain sat at 0.73 V against the sinks' 0.45 V |
+| cascodes on a VNC diode (0.3/8 um) | 2.43 to 2.66 | 15 | VNC moved 20 to 35 mV whenever the replica's sink left saturation after its crossing, and moved the main sink with it |
+| self-cascoded units on VBT, VNC removed (the bias diode self-cascoded alike) | 2.35 | 16.5 | the incremental gain fell from 2.33 to 2.03 as the window grew; the main comparator's delay grew by up to 167 ps with the main's peak |
+| a private load diode for each comparator | 2.18 | 14.3 | comparator delays within 20 ps of each other at every residue: the replica's trip had kicked the shared load bias while the main was still running |
+| comparator reset on the input's source path instead of the output node | broken | none | outputs of 0.36 to 0.44 ns at every residue; reverted |
+| level shift in the feed (FX near the capacitors), switches 0.3 um long | 2.28 | 10.2 | DC ratio of charge to sink 1.994, but the charge units ran 0.12 V from triode (T at 1.07 V while VON was pumped by the switch edges) |
+| VON diode 0.5/2 um (T at 0.93 V) | 2.04 | 10.5 | the dynamic ratio came to within 2 % |
+| comparator input 0.5/0.5 um, VP step about 40 mV | 1.965 | 8.0 | coarse 1.993, K 6.2 |
+| comparators at one unit, window opened one buffer later (kept) | 1.998 | 6.8 | coarse 2.035, K 6.0; the replica trips 2.2 ns after RESEN in the coarse range |
+| VON and VP decoupling and the start and2 removed, for 60 devices | 2.037 | 12.3 | coarse 2.078, K 8.6; reverted |
+
+A common transient on both capacitors after the precharge release does not cancel when it overlaps
+the window: the first attempts read the block gain from windows that closed inside it. The fixes
+that counted were those that kept shared levels still while either comparator was running.
+
+### The rebuilt amplifier in the stage
+
+The ta bench in the stage (`signoff sim signoff/tdc.toml ta --corner tt --at coarse=0 --samples 0`,
+schematic, step cap 20 ps) gave a gain of 1.979 in the fine range, an offset of +0.26 cells
+against the six-cell head, a spread of 0.109 cells and a largest deviation of 0.050 cells. The
+supply current of one amplifier, from the bench's own transient at code 16, was 41.8 uA at rest
+and 38.2 uA once both comparators had tripped.
+
+In the coarse range the outputs are cut by the next reset. RESEN is high in the stage from 6.66 to
+10.39 ns, 3.7 ns, and the replica trips about 2.2 ns after RESEN (0.3 ns to its crossing, then
+1.6 to 1.9 ns in the comparator at the coarse slope), so no output ends later than about 12
+coarse cells after it starts. Residues of 4.9 and 6.0 Td gave 11.9 and 12.0 cells, and the fit
+read 1.32. With the coarse unit at an eleventh of the sum the same cut came at about 9 cells
+(gain 0.80), so the unit is now an eighth in both ranges. The three zero residues and those of 2.9 and 3.2 Td lie on a slope of 2.03 with K at
+5.07 cells. A comparator that trips within about 1 ns of its crossing at the coarse slope would
+bring every output inside the window; it is not built yet.
+
+Ten nanoseconds after a trim step (code 16 to 17, RESEN low) VP was 0.63 % from its final value
+(0.06 % after 20 ns), and every other level of the amplifier (VBT, PG, VON and both comparator
+diodes) within 0.07 %. VP takes, at rest, the difference between the main capacitor's net charge
+current and the replica's sink, and a trim step upsets it while the two mirrors settle at
+different rates. VP only sets where both capacitors start, so it does not enter the output
+width, but it misses the 0.2 % of the settling budget.
+
+The amplifier holds 40 devices of its own (36 transistors, 4 capacitors), 12 transistors in its
+two comparators, 8 kit gates and 3 gated cells: 63 when each kit gate and cell counts as one,
+three over the 60 of the budget. Removing the VON and VP capacitors and the start and2 to reach 60
+moved K and the coarse gain (table above) and was not adopted.
+
+The planted fault (tests/faults/ta_half_discharge.patch, applied with `patch -p1` to a copy of
+this tree) moved ta_gain at tt in the fine range to 0.271: with the main sink at half a unit the
+main capacitor discharges at half the rate, and every output ran to the next reset (about 30
+cells), so the row catches it.
+
+### Step cap of the ta bench
+
+The bench runs with the configuration's options (gear, reltol 1e-4, KLU) and a 20 ps step cap on
+the stage transients, 270 CPU-s at tt in the fine range on a shared machine, over the 2-minute
+budget. The same bench at trap, reltol 1e-5 and a 1 ps cap (`make ta-accuracy`,
+records/ta_accuracy.toml, 1869 CPU-s) gave the figures below at tt in the fine range. The coarse
+unit change that followed does not conduct in the fine range.
+
+| Options and cap | ta_gain | ta_offset_cells | ta_offset_spread_cells | ta_dev_cells |
+|---|---|---|---|---|
+| gear, reltol 1e-4, KLU, 20 ps | 1.9786 | 0.259 | 0.109 | 0.050 |
+| trap, reltol 1e-5, KLU, 1 ps | 1.9652 | 0.503 | 0.155 | 0.054 |
+
+The gain moved by 0.68 %, over the 0.2 % that the budget allows, and the offset by a quarter
+cell. Which of the options and the cap makes the difference was not separated; the cap is not
+yet chosen to the budget, and the 20 ps run's figures carry that error.
+
+### The ta bench at every corner
+
+One run of `signoff sim signoff/tdc.toml ta --corner C --at coarse=R --samples 0` each
+(schematic, trim code 16, 20 ps step cap). The supply current is one amplifier's at rest, from the
+bench's transient; settling is the largest distance of a level from its final value 10 ns after
+a trim step (VP in every run).
+
+| Corner, range | ta_gain | ta_offset_cells | spread (cells) | deviation (cells) | Supply (uA) | Settling (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, fine | 1.979 | +0.26 | 0.109 | 0.050 | 41.8 | 0.63 | 270 |
+| tt, coarse | 1.316 | -2.08 | 5.20 | 1.67 | 41.8 | 0.62 | 246 |
+| slow, fine | 0.043 | -3.95 | 8.26 | 0.063 | 36.7 | 0.51 | 244 |
+| slow, coarse | 0.011 | -9.00 | 11.7 | 0.058 | 36.7 | 0.52 | 186 |
+| fast, fine | 2.064 | +0.27 | 0.385 | 0.120 | 46.1 | 0.81 | 266 |
+| fast, coarse | 2.050 | -1.13 | 0.325 | 0.139 | 46.1 | 0.81 | 259 |
+
+Only tt fine meets its gain row. At tt coarse and at the slow corner the outputs are cut by the
+next reset: at slow, fine, RESEN is high from 7.44 to 10.59 ns in the stage and the replica trips
+2.2 ns after it, so every output lasts about 5 cells whatever the residue. The slow fine run
+also showed an output pulse of 0.9 ns during the rest of its third window (22.23 to 23.13 ns),
+which is not explained yet. At the fast corner the outputs fit, the gain reads 2.06 (fine) and
+2.05 (coarse), and K sits 1.1 cells short in the coarse range, where the always-enabled window
+cells run faster than the line's.
