@@ -1,16 +1,22 @@
-Line of ten gated cells at trim codes 0, 16 and 31, and its memory of the enable
+Line of ten gated cells at trim codes 0, 16 and 31, its memory of the enable, and the bias settling after a trim step
 
 .include spice/tdc_cell.sp
-.param b0=0 b1=0 b2=0 b3=0 b4=1 launch=6.3n
+.param code=16 from=16 step=1u launch=6.3n
+.func bit(value, index) {floor(value/pow(2, index)) - 2*floor(value/pow(2, index + 1))}
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
 rsrc vdd iref 10meg
 vrange range 0 {coarse*vdd}
-vb0 tr0 0 {b0*vdd}
-vb1 tr1 0 {b1*vdd}
-vb2 tr2 0 {b2*vdd}
-vb3 tr3 0 {b3*vdd}
-vb4 tr4 0 {b4*vdd}
+
+* TRIM CODE
+* The bits hold the code "from" until the step, then the code "code". The step stays beyond the
+* delay runs: a flat step at 10 ns inside the 10.37 ns run stopped ngspice at its last point
+* with a timestep too small.
+vb0 tr0 0 pwl(0 {bit(from, 0)*vdd} {step} {bit(from, 0)*vdd} {step+50p} {bit(code, 0)*vdd})
+vb1 tr1 0 pwl(0 {bit(from, 1)*vdd} {step} {bit(from, 1)*vdd} {step+50p} {bit(code, 1)*vdd})
+vb2 tr2 0 pwl(0 {bit(from, 2)*vdd} {step} {bit(from, 2)*vdd} {step+50p} {bit(code, 2)*vdd})
+vb3 tr3 0 pwl(0 {bit(from, 3)*vdd} {step} {bit(from, 3)*vdd} {step+50p} {bit(code, 3)*vdd})
+vb4 tr4 0 pwl(0 {bit(from, 4)*vdd} {step} {bit(from, 4)*vdd} {step+50p} {bit(code, 4)*vdd})
 xbias vdd 0 iref range tr0 tr1 tr2 tr3 tr4 vbn vbp vbt tdc_bias
 
 * RESET, THEN ENABLE AT 1 NS
@@ -42,28 +48,14 @@ x11 vdd 0 a10 a11 t11 en enb 0 rstb vbn vbp tdc_cell
 
 .control
 set num_threads=1
-save a2 a10 en
+save a2 a10 en vbn vbp vbt
 
 * DELAY AT THREE CODES, LAUNCHED ABOUT 5 NS AFTER THE ENABLE
 foreach code 0 31 16
-  let c = $code
-  let b = c
-  let bit0 = b - 2*floor(b/2)
-  let b = floor(b/2)
-  let bit1 = b - 2*floor(b/2)
-  let b = floor(b/2)
-  let bit2 = b - 2*floor(b/2)
-  let b = floor(b/2)
-  let bit3 = b - 2*floor(b/2)
-  let b = floor(b/2)
-  let bit4 = b - 2*floor(b/2)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
+  alterparam code = $code
+  alterparam from = $code
   reset
-  tran 4p 10.37n
+  tran 4p 10.37n 0 4p
   meas tran enabled when v(en)=0.5*{vdd} rise=1
   meas tran t2 when v(a2)=0.5*{vdd} cross=1 td=6n
   meas tran t10 when v(a10)=0.5*{vdd} cross=1 td=6n
@@ -86,7 +78,7 @@ foreach wait 300 600 1200 2500
   set stop = "$&stop"
   alterparam launch = $launch
   reset
-  tran 4p $stop
+  tran 4p $stop 0 4p
   meas tran t2 when v(a2)=0.5*{vdd} cross=1 td=$launch
   meas tran t10 when v(a10)=0.5*{vdd} cross=1 td=$launch
   let td = (t10 - t2)/8*1e12
@@ -97,5 +89,42 @@ foreach wait 300 600 1200 2500
   end
 end
 echo "td_memory_pct = $memory"
+
+* SETTLING AFTER A TRIM STEP
+* Steps 15 to 16 (every bit flips), 0 to 31 and 31 to 0, taken 9 ns after the line is enabled,
+* with no edge in the line. Each level is judged against its operating point at the new code.
+alterparam launch = 1u
+alterparam step = 10n
+set settle = 0
+foreach start 15 0 31
+  let final = 31 - $start
+  set final = "$&final"
+  alterparam code = $final
+  alterparam from = $final
+  reset
+  op
+  let level = v(vbn)
+  set vbn_final = "$&level"
+  let level = v(vbp)
+  set vbp_final = "$&level"
+  let level = v(vbt)
+  set vbt_final = "$&level"
+  alterparam from = $start
+  reset
+  tran 20p 40n 0 20p
+  let after = time gt 10n
+  let late = after*(abs(v(vbn) - $vbn_final) gt 0.002*$vbn_final)*time
+  let worst = vecmax(late)
+  let late = after*(abs(v(vbp) - $vbp_final) gt 0.002*$vbp_final)*time
+  let worst = max(worst, vecmax(late))
+  let late = after*(abs(v(vbt) - $vbt_final) gt 0.002*$vbt_final)*time
+  let worst = max(worst, vecmax(late))
+  let worst = max(worst - 10n, 0)*1e9
+  echo "bias_settle_ns_from$start = $&worst"
+  if worst > $settle
+    set settle = "$&worst"
+  end
+end
+echo "bias_settle_ns = $settle"
 .endc
 .end

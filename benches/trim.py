@@ -2,13 +2,15 @@
 
 from tdc.bench import corner_from_env, cpu_seconds, entry
 from tdc.search import print_figures
-from tdc.trim import RING_STAGES, search, slowest_period, timing
+from tdc.trim import RING_STAGES, delay_step, search, slowest_period, timing
 
 
 def main():
     corner = corner_from_env()
     code, log = search(corner)
-    half_period, cell = timing(corner, code, slowest_period(corner, log))
+    slowest = slowest_period(corner, log)
+    half_period, cell = timing(corner, code, slowest)
+    step = delay_step(corner, code, slowest)
     ring_cell = half_period / RING_STAGES
     print_figures({
         "cpu_s": cpu_seconds(),
@@ -17,6 +19,7 @@ def main():
         "lsb_ps": cell / 8 * 1e12,
         "ring_cell_ps": ring_cell * 1e12,
         "ring_against_line_pct": (ring_cell / cell - 1) * 100,
+        "trim_step_pct": step * 100,
     })
 
 

@@ -127,3 +127,51 @@ echo "line_cell_delay = $&cell"
 def timing(corner, code, slowest):
     log = run(corner, "trim_timing", deck("Ring and line of stage 1", corner, timing_deck(corner, code, slowest)))
     return measured(log, "ring_half_period"), measured(log, "line_cell_delay")
+
+
+# DELAY STEP AT THE CODE
+
+def step_deck(corner, code, slowest):
+    """Stage 1's line at the code and its two neighbours, from the operating point of each."""
+    codes = [value for value in (code - 1, code, code + 1) if 0 <= value <= 31]
+    cell = max(3 * corner.td_nominal, 1.5 * slowest / (2 * RING_STAGES))
+    stop = 1.5e-9 + 14 * cell + 1e-9
+    step = corner.td_nominal / 8
+    runs = []
+    for value in codes:
+        settings = "\n".join(f"alterparam b{bit} = {level}" for bit, level in enumerate(bits(value)))
+        runs.append(f"""
+{settings}
+reset
+tran {step:.3e} {stop:.4e} 0 {step:.3e}
+meas tran c2 when v(xdut.c2)={corner.vdd / 2} cross=1 td=1.5n
+meas tran c8 when v(xdut.c8)={corner.vdd / 2} cross=1 td=1.5n
+let cell = (c8 - c2)/6
+echo "line_cell_delay_code{value} = $&cell"
+""")
+    return f"""
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+{bias_lines(corner)}
+vring ringp 0 0
+vph php 0 pwl(0 0 0.1n 0 0.15n {corner.vdd})
+vin inp 0 pwl(0 0 1.5n 0 1.55n {corner.vdd})
+rin inp in 50
+xdut vdd 0 in php ringp vbn vbp vbt out t3 t5 ro tdc_stage
+xload ro2 ro vdd 0 sg13g2_buf_1
+
+.control
+save xdut.c2 xdut.c8
+{''.join(runs)}
+.endc
+"""
+
+
+def delay_step(corner, code, slowest):
+    """The larger relative delay step from the code to either neighbour, from the line."""
+    log = run(corner, "trim_step", deck("Line of stage 1 at neighbouring codes", corner, step_deck(corner, code, slowest)))
+    cells = {value: measured(log, f"line_cell_delay_code{value}")
+             for value in (code - 1, code, code + 1) if 0 <= value <= 31}
+    steps = [cells[value] / cells[value + 1] - 1 for value in cells if value + 1 in cells]
+    if not steps or min(cells.values()) <= 0:
+        raise BenchError(f"no delay step at code {code}: {cells}")
+    return max(steps)
