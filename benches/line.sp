@@ -111,7 +111,7 @@ foreach start 15 0 31
   set vbt_final = "$&level"
   alterparam from = $start
   reset
-  tran 20p 40n 0 20p
+  tran 20p 80n 0 20p
   let after = time gt 10n
   let late = after*(abs(v(vbn) - $vbn_final) gt 0.002*$vbn_final)*time
   let worst = vecmax(late)

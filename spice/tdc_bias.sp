@@ -1,5 +1,5 @@
 .subckt tdc_bias VDD VSS IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP VBT
-.param wfn=0.42u wcn=12u wfp=0.84u wcp=24u ngn=6 ngp=12
+.param wfn=0.46u wcn=10u wfp=0.92u wcp=20u ngn=5 ngp=10
 
 * REFERENCE, UNITS OF 0.24 UA
 XMR IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=85   ; 20 uA in 85 units, one size for every DAC device
@@ -12,7 +12,7 @@ XSEG3 SEG3 TRIM3 TRIM4 VDD VSS sg13g2_and2_1         ; fourth segment, static
 * SEGMENT BASES
 * The sum is 20, 36, 60 and 100 units at the segments' first codes, and each of the low three
 * bits adds 2, 3, 5 and 8 units a step there. Every step is then 5 to 10 % of the sum, so the
-* code moves the current by a near-constant ratio over a span of 7.8.
+* code moves the current by a near-constant ratio over a span of 7.1 (tt).
 XMB SUM IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=20     ; base of the first segment
 XMG1 G1 IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=16     ; adds 16 from the second segment
 XMG2 G2 IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=24     ; adds 24 from the third
@@ -48,9 +48,11 @@ XSL2D B2 SEG3 L2D VSS sg13_lv_nmos w=0.5u l=0.13u   ; segment switch
 XSB2 SUM TRIM2 B2 VSS sg13_lv_nmos w=4u l=0.13u       ; bit switch, width follows the bit's 32 units
 
 * COARSE BASE
-* The coarse cell follows the current almost inversely, so its range adds a fixed 40 units to
-* the sum. That keeps its current steps at 6 % or less and narrows the span to the 2.7 it needs.
-XMC C IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=40       ; coarse base
+* The coarse cell follows the current almost inversely, so its range adds a fixed 24 units to
+* the sum. That keeps its current steps near 6 % or less and narrows the span to about 3.1.
+* The units' share of IREF moves by 12 % from tt to slow or fast, so the span must also cover
+* 2.5 times from the fast corner's code 2 to the slow corner's code 29.
+XMC C IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=24       ; coarse base
 XSC SUM RANGE C VSS sg13_lv_nmos w=2u l=0.13u        ; switch at full gate drive
 
 * SUM MIRROR
@@ -66,9 +68,9 @@ XNY VBP NX VSS VSS sg13_lv_nmos w=4u l=1u ng=2       ; pulls the sum from the PM
 
 * RANGE DIODES
 * RANGE adds width to both diodes at a fixed diode current, so VBN and VBP drop and the cells
-* starve. The fine width puts 40 ps near 36 uA at tt. The coarse width puts 160 ps at every
-* corner inside the coarse span.
-XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u     ; fine diode, 40 ps near code 27 at tt
+* starve. The fine width puts 40 ps near 40 uA at tt and 9 uA at fast. The coarse width puts
+* 160 ps at every corner inside the coarse span.
+XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u     ; fine diode, 40 ps near code 28 at tt
 XNC VBN VBN NC VSS sg13_lv_nmos w={wcn} l=0.13u ng={ngn}   ; added in the coarse range, 2 um fingers
 XNCS NC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u      ; source switch at full gate drive
 XPF VBP VBP VDD VDD sg13_lv_pmos w={wfp} l=0.13u     ; fine diode, twice the NMOS

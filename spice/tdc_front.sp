@@ -6,7 +6,7 @@
 * The flip-flops are cleared 0.3 ns after the phase falls, so a STOP that leads an early START
 * in the next cycle is still caught and gives no pulse.
 XPB PHB PH VDD VSS sg13g2_inv_1                      ; one gate load
-XD PHBD PHB VDD VSS sg13g2_dlygate4sd2_1             ; sets the 0.3 ns clear
+XD PHBD PHB VDD VSS sg13g2_dlygate4sd2_1             ; sets the clear, 0.15 ns below half the supply at tt
 XDB PHBDB PHBD VDD VSS sg13g2_inv_1                  ; one gate load
 XR RSTB PHB PHBDB VDD VSS sg13g2_nand2_1   ; low during the 0.3 ns clear
 

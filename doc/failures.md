@@ -608,3 +608,122 @@ gain and offsets stay open with these figures.
 With a third of the sum (before the wider drivers, commit 29cf8f4) the ramp bench at tt in the
 fine range (`signoff sim`, schematic) gave 1.73 mW, met, at trim code 31. The wider drivers
 add only their gate charge.
+
+## Bias and trim DAC
+
+### Trim span and step
+
+The binary DAC of equal units, I0 (1 + code/13), steps the current by 7.7 % at code 0 and cannot
+span what the cells need. We first measured the current each target needs, with an ideal
+current into the sum mirror's diode and the line of ten cells (plain deck at each corner,
+schematic, 0.42 um fine diode and 12 um coarse diode):
+
+| Target | Corner | Sum current (uA) | Delay change against current near the target |
+|---|---|---|---|
+| 40 ps fine | tt | about 36 | 0.1 (40.5 to 39.6 ps from 32 to 40 uA) |
+| 40 ps fine | fast | about 8 | 0.33 |
+| 160 ps coarse | fast | about 20.5 | 0.9 |
+| 160 ps coarse | slow | about 46 | 0.64 |
+
+So the fine range needs 4.5 times from fast to tt and the coarse range 2.25 times from fast to
+slow, and the coarse cell follows the current almost inversely. The new DAC has four segments
+picked by TRIM4 and TRIM3 as a thermometer, with bases of 20, 36, 60 and 100 units, and the low
+three bits add 2, 3, 5 and 8 units a step in those segments, so every current step is 3.4 to
+9.3 % of the sum over a span of 7.1 (operating point at tt). The coarse range adds a fixed base,
+which cuts its current steps to about 6 % and narrows its span, where the cell's delay follows
+the current most closely.
+
+| Attempt | Units | Sum, code 0 to 31, tt fine (uA) | Result |
+|---|---|---|---|
+| 1 | 0.29 uA, 1/1 um | 8.6 to 59.2 | 1.46 times the design current from the drain voltage; segment joins 3 % |
+| 2 | 0.29 uA, 1/2 um | 7.7 to 55.0 | steps 9.4 % at code 1, joins 3.6 to 4.7 %; 0.3 mW at the tt code |
+| 3 | 0.24 uA, 0.5/1 um, coarse base 40 units, 0.42/12 um diodes | 6.4 to 45.2 | a fifth of the gate area on IREF; the corners miss the span |
+| 4, kept | as 3, coarse base 24 units, 0.46/10 um diodes | 6.4 to 45.2 | see below |
+
+In attempts 1 and 2 the reference node IREF carried about 4 pF of unit gates. A trim step
+switches unit drains, which kicks IREF through their gate-drain capacitance, and the 20 uA
+diode pulls it back with a time constant near 9 ns, which showed as a slow tail on the sum
+node after the fast part had settled (settling deck, tt fine, step from 31 to 0). Attempt 3
+uses units of 0.5 by 1 um.
+
+The units' share of IREF moves with the corner, because their drains sit higher than the
+reference diode's. An operating-point sweep of the bias alone over the 32 codes gave:
+
+| Corner, range | Code 2 (uA) | Code 29 (uA) | Largest current step | Bias power at code 28 |
+|---|---|---|---|---|
+| tt fine | 7.60 | 40.67 | 9.3 % | 0.255 mW |
+| fast fine | 8.55 | 46.27 | 9.4 % | 0.324 mW |
+| slow fine | 6.60 | 34.75 | 9.2 % | 0.193 mW |
+| tt coarse, base 24 | 14.57 | 47.53 | 6.3 % | 0.302 mW |
+| fast coarse, base 24 | 16.48 | 54.07 | 6.3 % | 0.382 mW |
+| slow coarse, base 24 | 12.56 | 40.64 | 6.3 % | 0.229 mW |
+
+With the base of 40 units (attempt 3) the coarse span from the fast corner's code 2 (21.6 uA)
+to the slow corner's code 29 (44.4 uA) was only 2.05, short of the 2.25 the cell needs. At 24
+units it is 2.47. The fine diode of 0.46 um puts the estimated 40 ps currents (8.8 uA fast,
+39.4 uA tt) just inside codes 2 and 29, and the coarse diode of 10 um puts 160 ps near
+17 uA at fast and 39 uA at slow; these come from the ideal-current sweep scaled by the diode
+width and are checked by the trim bench below.
+
+### Settling against the enable's kick
+
+Settling to 0.2 % of the final level 10 ns after a trim step is not met. We measured it with
+the line bench's settling part (line enabled and idle, step at 10 ns, each level against its
+operating point at the new code, tt fine unless noted; the first three rows in a copy of the
+bench run to 80 ns, the others by `signoff sim` of the line bench):
+
+| Circuit | 15 to 16 (ns) | 0 to 31 (ns) | 31 to 0 (ns) |
+|---|---|---|---|
+| landed bias, linear DAC, 0.6 pF on VBN and VBP | 13.5 | 21.1 | 39.0 |
+| segmented DAC, 1/1 um units, no decoupling | 11.9 | 33.1 | 37.8 |
+| segmented DAC, 0.5/1 um units, no decoupling | 10.0 | 13.6 | 27.4 |
+| the same, coarse range | 7.0 | 10.2 | 13.4 |
+| kept: segmented DAC, 0.5/1 um units, 0.6 pF on VBN and VBP | 13.1 | 24.2 | 55.9 |
+| the same, fast fine | 11.9 | 18.2 | 50.2 |
+| the same, tt coarse | 6.5 | 9.4 | 12.8 |
+
+The slowest level is VBP after a step down to code 0: the fine diode then carries about 6 uA,
+and its transconductance against the gates of the line's starve devices and the decoupling
+sets a time constant of several nanoseconds. Without the decoupling, the line's memory of its
+enable rose from 1.9 % to 6.05 % at tt coarse (line bench; 2.31 % with the kept bias), and 4.4 %
+with 0.6 pF on VBN alone, because the enable's kick on VBN and VBP then recovers during the
+first nanoseconds of a window. We kept the decoupling: calibration waits 80 ns after each trial and the converter
+holds VALID low for 160 ns after a trim change, while the memory moves every conversion. A
+bias that meets both needs a lower source impedance on VBN and VBP than a diode at 6 uA, which
+costs supply current or a buffer.
+
+## Front end
+
+### STOP delay against stage 1's effective head
+
+The front end delayed STOP by six gated cells. It now holds five gated cells and a closing
+cell with its ring front off, under the load of an enabled cell as stage 1's cell 1. We
+measured PULSE width less the START-to-STOP interval against the pulse width that just brings
+stage 1's edge to cell 1 (PULSE rise to C0, less the enable's fall delay t_f), in cells of the
+stage's own line, with benches/front.sp (front end, bias and stage 1, START 5 nominal cells
+before STOP, tt, code 24 fine and 12 coarse, schematic, on the bias of attempt 3 above). Stage
+1's enable rose 305.8 ps and fell 321.6 ps after PULSE in the fine range (303.3 and 318.0 ps
+coarse).
+
+| Attempt | Fine offset (cells) | Coarse offset (cells) | Note |
+|---|---|---|---|
+| five cells and a closing cell, always enabled, kept | +0.87 | +0.86 | the same in both ranges |
+| first cell started by its enable from STOP, others enabled, short clear | +0.31 | +0.79 | the clear left the first cell at 0.86 V |
+| the same with the clear lengthened to reset the first cell fully | +0.30 | +1.17 | |
+| all six enabled together by STOP through x8 drivers, reset to the stage's rest levels | +3.29 | +2.89 | |
+| four cells and a closing cell, the flip-flop clocked by the closing cell's tap | +0.70 | +0.89 | |
+
+On the kept bias (attempt 4) the kept front end gives +0.86 cell in the fine range (code 28,
+cell 41.4 ps) and +0.47 cell in the coarse range (code 12, cell 158.1 ps), so the coarse
+figure moves with the bias as well.
+
+None is within 0.25 cell. On the bias of attempt 3 the kept copy was 0.86 cell long in both
+ranges, so it scaled with the cell, which points at the stage's first head cell: it starts on
+its enable with its input already high and counts for less than a cell. Starting the copy's
+first cell the same way helped only in the fine range. In the attempt with all six enabled by
+STOP, the two driver gates and the cells' rest levels added about three cells, which was not
+traced further. The six cells of the landed front end were not run on this bench.
+
+The front end's clear, set by one sg13g2_dlygate4sd2_1, held RSTB below half the supply for about
+0.15 ns at tt in this bench, not the 0.3 ns its comment gave. With the cells' resets added to
+that net, the STOP flip-flop set at the operating point was not cleared at all.
