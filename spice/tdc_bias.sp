@@ -1,5 +1,5 @@
 .subckt tdc_bias VDD VSS IREF RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP VBT
-.param wfn=0.46u wcn=10u wfp=0.92u wcp=20u ngn=5 ngp=10
+.param wfn=0.46u wcn=9u wfp=0.92u wcp=18u ngn=5 ngp=10
 
 * REFERENCE, UNITS OF 0.24 UA
 XMR IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=1u m=85   ; 20 uA in 85 units, one size for every DAC device

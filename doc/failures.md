@@ -638,7 +638,8 @@ the current most closely.
 | 1 | 0.29 uA, 1/1 um | 8.6 to 59.2 | 1.46 times the design current from the drain voltage; segment joins 3 % |
 | 2 | 0.29 uA, 1/2 um | 7.7 to 55.0 | steps 9.4 % at code 1, joins 3.6 to 4.7 %; 0.3 mW at the tt code |
 | 3 | 0.24 uA, 0.5/1 um, coarse base 40 units, 0.42/12 um diodes | 6.4 to 45.2 | a fifth of the gate area on IREF; the corners miss the span |
-| 4, kept | as 3, coarse base 24 units, 0.46/10 um diodes | 6.4 to 45.2 | see below |
+| 4 | as 3, coarse base 24 units, 0.46/10 um diodes | 6.4 to 45.2 | slow coarse 149.6 ps at code 31, so 160 ps near code 29.5 |
+| 5, kept | as 4, coarse diode 9 um | 6.4 to 45.2 | slow coarse 139.9 ps at code 31 and 222.7 ps at code 16 |
 
 In attempts 1 and 2 the reference node IREF carried about 4 pF of unit gates. A trim step
 switches unit drains, which kicks IREF through their gate-drain capacitance, and the 20 uA
@@ -663,7 +664,31 @@ to the slow corner's code 29 (44.4 uA) was only 2.05, short of the 2.25 the cell
 units it is 2.47. The fine diode of 0.46 um puts the estimated 40 ps currents (8.8 uA fast,
 39.4 uA tt) just inside codes 2 and 29, and the coarse diode of 10 um puts 160 ps near
 17 uA at fast and 39 uA at slow; these come from the ideal-current sweep scaled by the diode
-width and are checked by the trim bench below.
+width. The line bench then put 160 ps at the slow corner near code 29.5 (149.6 ps at code 31),
+one code short of the spare two, and at the fast corner near code 6 (193.3 ps at code 0 and
+114.2 ps at code 16), so the coarse diode went to 9 um. There the line puts 160 ps near code 27 at slow and near
+code 2 to 3 at fast, each about two codes from the end of the span.
+
+### Line and trim benches on the kept bias
+
+Line bench (`signoff sim`, schematic) at codes 0, 16 and 31, its memory and the worst settling
+of the three steps; trim bench (`signoff sim`, schematic) with its code, line cell and the
+larger delay step to a neighbouring code. Rows marked 10 um ran before the coarse diode went to
+9 um.
+
+| Corner, range | Line code 0 / 16 / 31 (ps) | Memory | Settling (ns) | Trim code | Trim cell (ps) | Delay step |
+|---|---|---|---|---|---|---|
+| tt fine | 56.59 / 44.06 / 39.53 | 0.007 % | 55.9 | 31 | 39.25 | 0.42 % |
+| fast fine | 42.22 / 32.41 / 28.94 | 0.009 % | 50.2 | not run | | |
+| slow fine | 85.42 / 67.70 / 61.04 | 0.006 % | 66.2 | not run | | |
+| tt coarse, 10 um | 212.94 / 142.20 / 93.12 | 2.31 % | 12.8 | 17 | 138.71 | 3.54 % |
+| fast coarse, 10 um | 193.32 / 114.23 / 68.78 | 3.30 % | 15.9 | 11 | 135.95 | 3.88 % |
+| slow coarse, 10 um | 357.82 / 240.53 / 149.64 | 1.95 % | 11.4 | 31 | 150.43 | 2.91 % |
+| slow coarse | 329.20 / 222.74 / 139.89 | 1.69 % | 11.8 | not run | | |
+| fast coarse | 174.57 / 105.07 / 64.84 | 2.86 % | 15.9 | not run | | |
+
+The trim search lands where the ring, not the line, meets its count, and the ring runs 6 to 16 %
+behind the line, so its codes lie above the line's 40 ps and 160 ps points.
 
 ### Settling against the enable's kick
 
