@@ -71,7 +71,7 @@ XNY VBP NX VSS VSS sg13_lv_nmos w=4u l=1u ng=2       ; pulls the sum from the PM
 * starve. The fine width puts 40 ps near 40 uA at tt and 9 uA at fast. The coarse width puts
 * 160 ps at every corner inside the coarse span.
 XNF VBN VBN VSS VSS sg13_lv_nmos w={wfn} l=0.13u     ; fine diode, 40 ps near code 28 at tt
-XNC VBN VBN NC VSS sg13_lv_nmos w={wcn} l=0.13u ng={ngn}   ; added in the coarse range, 2 um fingers
+XNC VBN VBN NC VSS sg13_lv_nmos w={wcn} l=0.13u ng={ngn}   ; added in the coarse range, 1.8 um fingers
 XNCS NC RANGE VSS VSS sg13_lv_nmos w=4u l=0.13u      ; source switch at full gate drive
 XPF VBP VBP VDD VDD sg13_lv_pmos w={wfp} l=0.13u     ; fine diode, twice the NMOS
 XPC VBP VBP PC VDD sg13_lv_pmos w={wcp} l=0.13u ng={ngp}   ; added in the coarse range, twice the NMOS
