@@ -686,6 +686,7 @@ larger delay step to a neighbouring code. Rows marked 10 um ran before the coars
 | slow coarse, 10 um | 357.82 / 240.53 / 149.64 | 1.95 % | 11.4 | 31 | 150.43 | 2.91 % |
 | slow coarse | 329.20 / 222.74 / 139.89 | 1.69 % | 11.8 | not run | | |
 | fast coarse | 174.57 / 105.07 / 64.84 | 2.86 % | 15.9 | not run | | |
+| tt coarse | not run | | | 14 | 138.79 | 2.35 % |
 
 The trim search lands where the ring, not the line, meets its count, and the ring runs 6 to 16 %
 behind the line, so its codes lie above the line's 40 ps and 160 ps points.
