@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 
-import os
-
 import numpy as np
 
-from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run, waveform
+from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run, step_cap, waveform
 from tdc.search import print_figures
 from tdc.waveform import crossings, edge_time
 
@@ -14,8 +12,8 @@ LAUNCH = 1.5e-9   # input rise after the window opens, after the reset at every 
 TAPS = [f"v(xdut.c{k})" for k in range(9)]
 WARMUP = 4.0            # stop position of the first, unmeasured window
 # Step cap of the stage transients. Against the same bench at trap, reltol 1e-5 and a 1 ps cap
-# (make ta-accuracy) the gain moved by 0.7 %, more than the 0.2 % of the budget.
-TMAX = os.environ.get("TDC_TA_TMAX", "20p")
+# (make accuracy) the gain moved by 0.7 %, more than the 0.2 % of the budget.
+CAP = 20e-12
 LEVELS = ["v(vbt)", "v(xta.pg)", "v(xta.von)", "v(xta.vp)", "v(xta.pcm)", "v(xta.pcr)"]
 
 
@@ -60,7 +58,7 @@ xload outb out vdd vdd 0 sg13g2_and2_1
 set wr_singlescale
 set wr_vecnames
 save {" ".join(p[2:-1] for p in probes)}
-tran 5p {stop:.4e} 0 {TMAX}
+tran 5p {stop:.4e} 0 {step_cap(CAP):.3e}
 wrdata ta.txt {" ".join(probes)}
 .endc
 """
@@ -140,7 +138,7 @@ xload outl out vdd vdd 0 sg13g2_and2_1
 set wr_singlescale
 set wr_vecnames
 save vdda#branch {" ".join(p[2:-1] for p in LEVELS)}
-tran 5p {stop:.4e} 0 50p
+tran 5p {stop:.4e} 0 {step_cap(50e-12):.3e}
 wrdata ta_levels.txt vdda#branch {" ".join(LEVELS)}
 .endc
 """

@@ -850,8 +850,8 @@ cells), so the row catches it.
 
 The bench runs with the configuration's options (gear, reltol 1e-4, KLU) and a 20 ps step cap on
 the stage transients, 270 CPU-s at tt in the fine range on a shared machine, over the 2-minute
-budget. The same bench at trap, reltol 1e-5 and a 1 ps cap (`make ta-accuracy`,
-records/ta_accuracy.toml, 1869 CPU-s) gave the figures below at tt in the fine range. The coarse
+budget. The same bench at trap, reltol 1e-5 with KLU and a 1 ps cap (a configuration that `make
+accuracy` now replaces with records/reference.toml, 1869 CPU-s) gave the figures below at tt in the fine range. The coarse
 unit change that followed does not conduct in the fine range.
 
 | Options and cap | ta_gain | ta_offset_cells | ta_offset_spread_cells | ta_dev_cells |
@@ -886,3 +886,148 @@ also showed an output pulse of 0.9 ns during the rest of its third window (22.23
 which is not explained yet. At the fast corner the outputs fit, the gain reads 2.06 (fine) and
 2.05 (coarse), and K sits 1.1 cells short in the coarse range, where the always-enabled window
 cells run faster than the line's.
+
+## Bias and trim DAC
+
+### Trim span and step
+
+The binary DAC of equal units, I0 (1 + code/13), steps the current by 7.7 % at code 0 and cannot
+span what the cells need. We first measured the current each target needs, with an ideal
+current into the sum mirror's diode and the line of ten cells (plain deck at each corner,
+schematic, 0.42 um fine diode and 12 um coarse diode):
+
+| Target | Corner | Sum current (uA) | Delay change against current near the target |
+|---|---|---|---|
+| 40 ps fine | tt | about 36 | 0.1 (40.5 to 39.6 ps from 32 to 40 uA) |
+| 40 ps fine | fast | about 8 | 0.33 |
+| 160 ps coarse | fast | about 20.5 | 0.9 |
+| 160 ps coarse | slow | about 46 | 0.64 |
+
+So the fine range needs 4.5 times from fast to tt and the coarse range 2.25 times from fast to
+slow, and the coarse cell follows the current almost inversely. The new DAC has four segments
+picked by TRIM4 and TRIM3 as a thermometer, with bases of 20, 36, 60 and 100 units, and the low
+three bits add 2, 3, 5 and 8 units a step in those segments, so every current step is 3.4 to
+9.3 % of the sum over a span of 7.1 (operating point at tt). The coarse range adds a fixed base,
+which cuts its current steps to about 6 % and narrows its span, where the cell's delay follows
+the current most closely.
+
+| Attempt | Units | Sum, code 0 to 31, tt fine (uA) | Result |
+|---|---|---|---|
+| 1 | 0.29 uA, 1/1 um | 8.6 to 59.2 | 1.46 times the design current from the drain voltage; segment joins 3 % |
+| 2 | 0.29 uA, 1/2 um | 7.7 to 55.0 | steps 9.4 % at code 1, joins 3.6 to 4.7 %; 0.3 mW at the tt code |
+| 3 | 0.24 uA, 0.5/1 um, coarse base 40 units, 0.42/12 um diodes | 6.4 to 45.2 | a fifth of the gate area on IREF; the corners miss the span |
+| 4 | as 3, coarse base 24 units, 0.46/10 um diodes | 6.4 to 45.2 | slow coarse 149.6 ps at code 31, so 160 ps near code 29.5 |
+| 5, kept | as 4, coarse diode 9 um | 6.4 to 45.2 | slow coarse 139.9 ps at code 31 and 222.7 ps at code 16 |
+
+In attempts 1 and 2 the reference node IREF carried about 4 pF of unit gates. A trim step
+switches unit drains, which kicks IREF through their gate-drain capacitance, and the 20 uA
+diode pulls it back with a time constant near 9 ns, which showed as a slow tail on the sum
+node after the fast part had settled (settling deck, tt fine, step from 31 to 0). Attempt 3
+uses units of 0.5 by 1 um.
+
+The units' share of IREF moves with the corner, because their drains sit higher than the
+reference diode's. An operating-point sweep of the bias alone over the 32 codes gave:
+
+| Corner, range | Code 2 (uA) | Code 29 (uA) | Largest current step | Bias power at code 28 |
+|---|---|---|---|---|
+| tt fine | 7.60 | 40.67 | 9.3 % | 0.255 mW |
+| fast fine | 8.55 | 46.27 | 9.4 % | 0.324 mW |
+| slow fine | 6.60 | 34.75 | 9.2 % | 0.193 mW |
+| tt coarse, base 24 | 14.57 | 47.53 | 6.3 % | 0.302 mW |
+| fast coarse, base 24 | 16.48 | 54.07 | 6.3 % | 0.382 mW |
+| slow coarse, base 24 | 12.56 | 40.64 | 6.3 % | 0.229 mW |
+
+With the base of 40 units (attempt 3) the coarse span from the fast corner's code 2 (21.6 uA)
+to the slow corner's code 29 (44.4 uA) was only 2.05, short of the 2.25 the cell needs. At 24
+units it is 2.47. The fine diode of 0.46 um puts the estimated 40 ps currents (8.8 uA fast,
+39.4 uA tt) just inside codes 2 and 29, and the coarse diode of 10 um puts 160 ps near
+17 uA at fast and 39 uA at slow; these come from the ideal-current sweep scaled by the diode
+width. The line bench then put 160 ps at the slow corner near code 29.5 (149.6 ps at code 31),
+one code short of the spare two, and at the fast corner near code 6 (193.3 ps at code 0 and
+114.2 ps at code 16), so the coarse diode went to 9 um. There the line puts 160 ps near code 27 at slow and near
+code 2 to 3 at fast, each about two codes from the end of the span.
+
+### Line and trim benches on the kept bias
+
+Line bench (`signoff sim`, schematic) at codes 0, 16 and 31, its memory and the worst settling
+of the three steps; trim bench (`signoff sim`, schematic) with its code, line cell and the
+larger delay step to a neighbouring code. Rows marked 10 um ran before the coarse diode went to
+9 um.
+
+| Corner, range | Line code 0 / 16 / 31 (ps) | Memory | Settling (ns) | Trim code | Trim cell (ps) | Delay step |
+|---|---|---|---|---|---|---|
+| tt fine | 56.59 / 44.06 / 39.53 | 0.007 % | 55.9 | 31 | 39.25 | 0.42 % |
+| fast fine | 42.22 / 32.41 / 28.94 | 0.009 % | 50.2 | not run | | |
+| slow fine | 85.42 / 67.70 / 61.04 | 0.006 % | 66.2 | not run | | |
+| tt coarse, 10 um | 212.94 / 142.20 / 93.12 | 2.31 % | 12.8 | 17 | 138.71 | 3.54 % |
+| fast coarse, 10 um | 193.32 / 114.23 / 68.78 | 3.30 % | 15.9 | 11 | 135.95 | 3.88 % |
+| slow coarse, 10 um | 357.82 / 240.53 / 149.64 | 1.95 % | 11.4 | 31 | 150.43 | 2.91 % |
+| slow coarse | 329.20 / 222.74 / 139.89 | 1.69 % | 11.8 | not run | | |
+| fast coarse | 174.57 / 105.07 / 64.84 | 2.86 % | 15.9 | not run | | |
+| tt coarse | not run | | | 14 | 138.79 | 2.35 % |
+
+The trim search lands where the ring, not the line, meets its count, and the ring runs 6 to 16 %
+behind the line, so its codes lie above the line's 40 ps and 160 ps points.
+
+### Settling against the enable's kick
+
+Settling to 0.2 % of the final level 10 ns after a trim step is not met. We measured it with
+the line bench's settling part (line enabled and idle, step at 10 ns, each level against its
+operating point at the new code, tt fine unless noted; the first three rows in a copy of the
+bench run to 80 ns, the others by `signoff sim` of the line bench):
+
+| Circuit | 15 to 16 (ns) | 0 to 31 (ns) | 31 to 0 (ns) |
+|---|---|---|---|
+| landed bias, linear DAC, 0.6 pF on VBN and VBP | 13.5 | 21.1 | 39.0 |
+| segmented DAC, 1/1 um units, no decoupling | 11.9 | 33.1 | 37.8 |
+| segmented DAC, 0.5/1 um units, no decoupling | 10.0 | 13.6 | 27.4 |
+| the same, coarse range | 7.0 | 10.2 | 13.4 |
+| kept: segmented DAC, 0.5/1 um units, 0.6 pF on VBN and VBP | 13.1 | 24.2 | 55.9 |
+| the same, fast fine | 11.9 | 18.2 | 50.2 |
+| the same, tt coarse | 6.5 | 9.4 | 12.8 |
+
+The slowest level is VBP after a step down to code 0: the fine diode then carries about 6 uA,
+and its transconductance against the gates of the line's starve devices and the decoupling
+sets a time constant of several nanoseconds. Without the decoupling, the line's memory of its
+enable rose from 1.9 % to 6.05 % at tt coarse (line bench; 2.31 % with the kept bias), and 4.4 %
+with 0.6 pF on VBN alone, because the enable's kick on VBN and VBP then recovers during the
+first nanoseconds of a window. We kept the decoupling: calibration waits 80 ns after each trial and the converter
+holds VALID low for 160 ns after a trim change, while the memory moves every conversion. A
+bias that meets both needs a lower source impedance on VBN and VBP than a diode at 6 uA, which
+costs supply current or a buffer.
+
+## Front end
+
+### STOP delay against stage 1's effective head
+
+The front end delayed STOP by six gated cells. It now holds five gated cells and a closing
+cell with its ring front off, under the load of an enabled cell as stage 1's cell 1. We
+measured PULSE width less the START-to-STOP interval against the pulse width that just brings
+stage 1's edge to cell 1 (PULSE rise to C0, less the enable's fall delay t_f), in cells of the
+stage's own line, with benches/front.sp (front end, bias and stage 1, START 5 nominal cells
+before STOP, tt, code 24 fine and 12 coarse, schematic, on the bias of attempt 3 above). Stage
+1's enable rose 305.8 ps and fell 321.6 ps after PULSE in the fine range (303.3 and 318.0 ps
+coarse).
+
+| Attempt | Fine offset (cells) | Coarse offset (cells) | Note |
+|---|---|---|---|
+| five cells and a closing cell, always enabled, kept | +0.87 | +0.86 | the same in both ranges |
+| first cell started by its enable from STOP, others enabled, short clear | +0.31 | +0.79 | the clear left the first cell at 0.86 V |
+| the same with the clear lengthened to reset the first cell fully | +0.30 | +1.17 | |
+| all six enabled together by STOP through x8 drivers, reset to the stage's rest levels | +3.29 | +2.89 | |
+| four cells and a closing cell, the flip-flop clocked by the closing cell's tap | +0.70 | +0.89 | |
+
+On the kept bias (attempt 4) the kept front end gives +0.86 cell in the fine range (code 28,
+cell 41.4 ps) and +0.47 cell in the coarse range (code 12, cell 158.1 ps), so the coarse
+figure moves with the bias as well.
+
+None is within 0.25 cell. On the bias of attempt 3 the kept copy was 0.86 cell long in both
+ranges, so it scaled with the cell, which points at the stage's first head cell: it starts on
+its enable with its input already high and counts for less than a cell. Starting the copy's
+first cell the same way helped only in the fine range. In the attempt with all six enabled by
+STOP, the two driver gates and the cells' rest levels added about three cells, which was not
+traced further. The six cells of the landed front end were not run on this bench.
+
+The front end's clear, set by one sg13g2_dlygate4sd2_1, held RSTB below half the supply for about
+0.15 ns at tt in this bench, not the 0.3 ns its comment gave. With the cells' resets added to
+that net, the STOP flip-flop set at the operating point was not cleared at all.
