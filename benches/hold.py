@@ -3,13 +3,12 @@
 positions, held for 3 ns and restarted. The residue is the time from the restarting enable to
 tap 8; a held edge that continues where it stopped gives a residue that falls one cell per cell
 of stop position, down to zero where the tap fires before the stop."""
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from tdc.bench import FAILURE, BenchError, corner_from_env, cpu_seconds, deck, entry, measured, spiceinit, waveform
+from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, measured, run, spiceinit, waveform
 from tdc.search import print_figures
 from tdc.waveform import crossings, edge_time
 
@@ -90,16 +89,7 @@ wrdata {name}.txt {" ".join(PROBES)}
 
 
 def simulate(corner, name, stop, options, after=None):
-    """One deck in the corner's folder. The .spiceinit is written once before the workers start,
-    because a file rewritten under a starting ngspice can be read half-written."""
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck(f"held edge {name}", corner, body(corner, name, stop, options, after)))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    found = FAILURE.search(log)
-    if done.returncode != 0 or found:
-        raise BenchError(f"{path}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {name}.log")
+    log = run(corner, name, deck(f"held edge {name}", corner, body(corner, name, stop, options, after)))
     return waveform(corner, name, PROBES), None if after is not None else measured(log, "line_energy")
 
 
