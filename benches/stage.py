@@ -7,7 +7,7 @@ import numpy as np
 from tdc.bench import BenchError, corner_from_env, cpu_seconds, deck, entry, run, spiceinit, step_cap, waveform
 from tdc.search import print_figures
 from tdc.stage import positions, stage_figures
-from tdc.waveform import edge_time
+from tdc.waveform import crossings, edge_time
 
 CODE = 16         # mid code, as the ta bench
 LAUNCH = 1.5e-9   # input rise after the clock edge, once the reset has ended at every corner
@@ -100,12 +100,15 @@ def window_figures(corner, wave, count, cells, td):
         fall1 = edge_time(wave, "v(xs1.en)", level, "fall", after=rise1)
         # The next stage's enable rises on its input and again on its RESUME in the cycle after;
         # its window is the first pulse after this stage's window opens.
-        rise2 = edge_time(wave, "v(xs2.en)", level, "rise", after=middle)
-        fall2 = edge_time(wave, "v(xs2.en)", level, "fall", after=rise2)
-        if not fall1 < middle < rise2 < fall2 < end + period / 2:
-            raise BenchError(f"window {k}: enables out of order ({rise1:.4e}, {fall1:.4e}, {rise2:.4e}, {fall2:.4e})")
+        if not fall1 < middle:
+            raise BenchError(f"window {k}: this stage's enable falls at {fall1:.4e} s, after its window")
+        rises = [t for t in crossings(wave, "v(xs2.en)", level, "rise") if middle < t < end]
+        falls = [t for t in crossings(wave, "v(xs2.en)", level, "fall") if rises and rises[0] < t < end]
+        # An amplifier output that never reaches the next window leaves its line where the
+        # reset put it, which counts as an enable of no length.
+        elapsed = falls[0] - rises[0] if falls else 0.0
         bits = [int(np.interp(end - 0.2e-9, wave.time, wave.signal(name)) > level) for name in ("v(t3)", "v(t5)")]
-        x, x_next = positions([fall1 - rise1, fall2 - rise2], cells, td)
+        x, x_next = positions([fall1 - rise1, elapsed], cells, td)
         rows.append((float(x), bits[0], bits[1], float(x_next)))
     return rows
 

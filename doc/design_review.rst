@@ -8,7 +8,9 @@ C1 to C5 from a review of the plan as this circuit changed it (the VBT output, t
 cell, the window timing, the count targets, the replica comparator and the CI scope), T1 to T9
 and V1 to V6 from a review of the first circuit and of the plan changed after it, A1 onwards
 from a review of the rebuilt time amplifier (a charge window timed by cells, both sinks running
-from RESEN), and H1 from the measurement of a held and restarted line.
+from RESEN), H1 from the measurement of a held and restarted line, and W1 to W9 and X1 to X5
+from a review of the converter at tt that read every stage's waveforms, with a fresh reading of
+the plan as changed after it.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +353,111 @@ from RESEN), and H1 from the measurement of a held and restarted line.
        dead zone; half-width dummies close it (0.23 and 0.25) at 1.6 times a stage cycle's
        energy, half-width switches with dummies at 1.09 times slow the fine cell to 44.3 ps at
        tt. Not adopted. Open, listed
+   * - W1
+     - The ramp converts while the bias settles: the trim code reached the pins 1.5 ns before the
+       first START, VBN moved from 0.696 to 0.830 V over the first three conversions, and the
+       ramp ignored VALID
+     - serious
+     - With CAL_BYPASS the logic loads RANGE and TRIM from COARSE and TRIM_IN in reset and
+       passes them to the pins while reset is low, so VALID rises right after reset; d_cosim
+       gives no outputs at the operating point, so the bench clock starts 60 ns in, once the
+       bias has settled; the ramp prints VBN, VBP and VBT at its first and last conversion
+     - ``tests/test_rtl_digital.py`` (preload on the pins in reset, VALID within five cycles);
+       ``ramp`` prints invalid_samples and the bias levels
+     - Built. The bias's own settling misses 10 ns (line bench, tt fine: 24 ns after a step
+       from code 0, 56 ns after a step to code 0), listed as bias_settle
+   * - W2
+     - The fixed parts of the chain are cells apart, so small intervals clip
+     - serious
+     - STOP delayed by five gated cells and a closing cell under the load of cell 1; each TA's K
+       from three always-enabled cells and one buffer, near the next head
+     - ``stage`` bench offset at tt in both ranges; front-end deck benches/front.sp
+     - Open, listed (stage_offset, front_offset). The closing cell's line front now adds about
+       1.4 fine cells to the head (pass gates), which neither fixed part copies yet
+   * - W3
+     - The closing cell's idle front slows the ring
+     - serious
+     - Each front a whole stack with its own starve devices; pass gates hold both idle
+       line-front inverter devices off in ring mode
+     - ``trim`` prints each ring stage's delay beside ring_against_line
+     - Fixed at tt: +1.5 % fine and +0.1 % coarse (``signoff sim``, tt, schematic); other
+       corners run in CI
+   * - W4
+     - A held edge does not restart where it stopped
+     - serious
+     - Matched complementary charge or matched EN and ENB drivers, within the lines' 1.3 mW
+     - ``hold`` bench in CI, 17 stops over two cells, hold_spread_cells at most 0.04, and the
+       energy of a stage cycle
+     - Open after six recorded attempts (doc/failures.md): 0.42 cell fine and 0.37 coarse at
+       2.6 pJ a stage cycle; listed as hold_spread
+   * - W5
+     - A bench can run without its device models: .spiceinit rewritten under a starting ngspice
+     - serious
+     - .spiceinit written through a temporary file and a rename, and only when it changes
+     - ``tests/test_bench.py``: concurrent writers and readers never see a partial file
+     - Fixed
+   * - W6
+     - The step cap is the print step
+     - serious
+     - Every tran line states its cap through one setting (TDC_STEP_CAP for the comparison)
+     - ``make accuracy``: ta, trim and stage against trap at reltol 1e-5 with a 1 ps cap, into
+       doc/accuracy.md
+     - Built. The ta bench's 20 ps cap moved the gain by 0.68 % against the reference (over
+       0.2 %); the trim and stage comparisons are not run yet. Listed as sim_options
+   * - W7
+     - The TA costs too much current, devices and settling
+     - serious
+     - Steered sources on VBT, one unit an eighth of the sum, comparators with their own load
+       diodes, K from matched cells
+     - ``ta``: gain, offsets, ta_static_ua and ta_settle_pct; device count in the README
+     - Gain 1.979 at tt fine (met); 42 uA static (met); 63 devices against 60 and VP 0.63 %
+       off 10 ns after a trim step; coarse gain and the slow corner open (the output outlasts
+       RESEN), listed
+   * - W8
+     - A newcomer cannot start or trust the results
+     - minor
+     - README gives the set-up command, each command's cost, and a short ``make run``;
+       ta_block.sp runs under ``make ta-block``
+     - A clean clone with an empty HOME runs the README's commands (.ci/run)
+     - Fixed; the datasheet's status comes from the same run as the README's table
+   * - W9
+     - A measured figure that is not one: converter figures from samples with VALID low
+     - serious
+     - A ramp run with a sample whose VALID is low fails, after printing invalid_samples
+     - ``tests/test_ramp.py``: runs with an invalid sample fail
+     - Fixed
+   * - X1
+     - The held-edge budget of 0.1 cell breaks DNL and the ramp
+     - serious
+     - Budget 0.04 cell, 17 stops an eighth of a cell apart over two cells
+     - ``hold`` row at most 0.04 cell
+     - Built, the row misses (W4)
+   * - X2
+     - A binary DAC of equal units cannot hold Td within 4 % at its low codes
+     - serious
+     - Segmented DAC: four segments, a low-bit step that grows with the segment, a coarse base
+     - ``trim`` prints trim_step_pct at its code
+     - Fixed where measured: 0.42 % at tt fine, 2.35 % at tt coarse, 3.88 % at fast coarse
+       (``signoff sim``, schematic); every corner runs in CI
+   * - X3
+     - A front end copying the enable driver counts it twice
+     - serious
+     - STOP copy of the head cells and the closing cell only; the stage's enable rise and fall
+       matched within 0.1 cell
+     - ``stage`` offset; front-end deck; the ramp's end cases
+     - Open: front end +0.86 cell fine and +0.47 coarse against the head; the enable pair's
+       rise and fall differ by 16 ps (0.4 fine cell), listed
+   * - X4
+     - The power split has no room for cancellation
+     - serious
+     - Lines within 1.3 mW with any cancellation, TAs at 60 uA, bias at 0.28 mW
+     - ``hold`` prints hold_energy_pj; ``power`` on the ramp
+     - Lines about 1.06 mW (estimate from 2.58 pJ a stage cycle), TA 42 uA, bias 0.255 mW; the
+       converter's power comes from the ramp in CI
+   * - X5
+     - CI does not fit 60 minutes with 30-minute ramps
+     - serious
+     - Preloaded code from reset with no hold; end cases in a run of their own
+     - Whole CI's wall time and each bench's CPU in the README
+     - Open: a converter cycle costs about 3 CPU-minutes, so the ramp runs in three transients
+       and CI takes longer than 60 minutes (converter_cpu, stage_cpu, ta_cpu)

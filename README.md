@@ -119,21 +119,27 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 | Cell | File | Contents |
 |---|---|---|
 | tdc_stage | spice/tdc_stage.sp | five head cells, the closing cell, eight gated cells, latches at taps 3 and 5, selector, window timing, time amplifier |
-| tdc_backend | spice/tdc_backend.sp | five head cells, closing-cell replica, ten gated cells, nine latches |
-| tdc_front | spice/tdc_front.sp | START and STOP flip-flops cleared in the clock-low phase, STOP delayed by six matched cells |
-| tdc_bias | spice/tdc_bias.sp | 20 uA reference, 5-bit current-steering trim DAC, range diodes for VBN, VBP and VBT |
+| tdc_backend | spice/tdc_backend.sp | five head cells, closing cell, ten gated cells, nine latches |
+| tdc_front | spice/tdc_front.sp | START and STOP flip-flops cleared in the clock-low phase, STOP delayed by five gated cells and a closing cell under the load of cell 1 |
+| tdc_bias | spice/tdc_bias.sp | 20 uA reference, 5-bit segmented trim DAC, range diodes for VBN and VBP, VBT for the amplifiers |
 | tdc_ringdiv | spice/tdc_ringdiv.sp | glitch-free clock gate and divide-by-4 of kit flip-flops |
 | tdc_core | spice/tdc_core.sp | the analog top that wires the five cells (included by the benches) |
 
 The gated cell (`tdc_cell`) is one current-starved inverter whose enable switch sits between
 the inverter device and the starve device, so the starve gates stay on VBN and VBP. Weak clamps
-set the inner node on the side that fires next during the reset. Every enable edge switches the
-gates of all the switches in the converter, so their width is held to what the fine range needs
-at tt. The closing cell (`tdc_close`) shares its starve devices between a line front and a ring
-front. A held line does not yet continue where it stopped: the switches' channel charge
-pushes partly switched outputs on at the stop and back at the restart, which leaves a dead zone
-of about one cell (fine) to two (coarse) below the residues that reach the amplifier (`make
-hold`, review H1, doc/failures.md).
+set the inner node on the side that fires next during the reset. Each line's switches hang on
+one enable driver pair (`tdc_enable`). The closing cell (`tdc_close`) has a line front and a
+ring front, each a whole stack with starve devices of its own. In ring mode pass gates hold
+both line-front inverter devices off, so no node of the idle front joins the output and the ring
+runs within 2 % of the line at tt. A held line does not yet continue where it stopped: the
+switches' channel charge pushes partly switched outputs on at the stop and back at the restart,
+so residue minus stop position spreads over about 0.4 cell (`hold` bench, review W4,
+doc/failures.md).
+
+The trim DAC has four segments picked by TRIM4 and TRIM3, and its low three bits add a step that
+grows with the segment, so each code moves the current by a near-constant ratio (5 to 10 %)
+over a span of about 7. The coarse range adds a fixed base. The bias takes about 0.26 mW at tt
+fine.
 
 The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a self-cascoded mirror
 of the trimmed sum divided by eight in both ranges, because its mirrors run all the time and set
@@ -156,31 +162,36 @@ comparators, 8 kit gates and 3 gated cells (63 when each kit gate and cell count
   gates stay on VBN and VBP and no gating charge is drawn from the bias.
 - The reset pulse starts one delay gate after the phase rises, so START is accepted from
   1.5 ns after CLK rises, and t_dec is about 1 ns so the next stage's window is open first.
-- The amplifier's fixed part D is made by extending the charge window by four cells, not by
-  holding the main discharge, and both discharges start at RESEN. This needs half the cells
-  and ends a coarse output about 0.5 ns earlier. The change was reviewed (doc/design_review.rst,
-  rows A1 onwards).
 - CI judges calibration with the controller's RTL in Verilator against the ring periods swept on
   transistors at the corner, a model of the closed loop, because the closed loop on transistors
   takes one to two CPU-hours. `make cal` runs the closed loop as a record.
+- d_cosim does not run the logic at the operating point, so a converter run starts at code 0
+  and the preloaded code reaches the trim pins a few picoseconds later. The bench clock starts
+  60 ns after the start, once the bias has settled, and the ramp prints the bias levels at its
+  first and last conversion.
+- The ramp's 16 intervals run in two transients beside the end cases, because a converter cycle
+  costs about 3 CPU-minutes (doc/failures.md).
 
 ## Using it
 
 The tools the project needs are on the machine image: ngspice 45 with d_cosim, Verilator,
-Yosys, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. Python needs
-numpy and pytest.
+Yosys, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command; only
+`SIGNOFF PASS`, its last line, is a sign-off. The Python packages are installed with
 
-Run the converter at the typical corner, printing its codes (fine range, then `COARSE=1`):
+    python3 -m pip install numpy pytest
 
-    make run
+Then, from the project's root:
 
-Run the tests, the whole sign-off on every configuration and print the open items (this is
-what CI runs):
+| Command | What it runs | Cost |
+|---|---|---|
+| `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | see the CPU table above; about 100 minutes wall on 8 cores |
+| `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
+| `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
+| `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |
+| `make accuracy-converter` | six converter cycles under five option sets against the same reference | about 3 CPU-hours |
+| `make ta-block` | the amplifier alone on its block bench | a few CPU-minutes |
+| `make cal` | the closed calibration loop on transistors at slow and fast, both ranges | one to two CPU-hours a run |
+| `make ramp-corners` | the ramp at slow and fast, both ranges | about two CPU-hours a run |
 
-    make check
-
-`make cal` runs the closed calibration loop on transistors at the slow and fast corners, which
-is too long for CI. `make accuracy` compares the simulation options on six converter cycles
-against trap at reltol 1e-5 and writes doc/accuracy.md. `make hold` stops a line of gated cells
-at 21 positions, restarts it and prints the residue against the stop position in both ranges
-(`CORNER=tt` by default; doc/failures.md, review H1).
+`CORNER` (default tt) and `COARSE` (default 0) select where the one-corner targets run.

@@ -1031,3 +1031,38 @@ traced further. The six cells of the landed front end were not run on this bench
 The front end's clear, set by one sg13g2_dlygate4sd2_1, held RSTB below half the supply for about
 0.15 ns at tt in this bench, not the 0.3 ns its comment gave. With the cells' resets added to
 that net, the STOP flip-flop set at the operating point was not cleared at all.
+
+## Converter runs and the stage bench
+
+### The operating point does not hold the preloaded code
+
+With CAL_BYPASS the logic now loads RANGE and TRIM from COARSE and TRIM_IN in reset and passes
+them to the pins while its synchronised reset is low, so no 16-cycle hold follows the reset. A
+logic-only deck (tt, CAL_BYPASS high, TRIM_IN 10110, RST_N low, the converter's bridges and kit
+buffers) still gave TRIM = 0 at the operating point and the code about 40 ps into the
+transient, because d_cosim does not run the co-simulation at the operating point (its outputs
+are all low there). A converter run therefore starts from the operating point at code 0 and the
+bias moves to the preloaded code in the first picoseconds.
+
+A short ramp (three intervals, tt fine, `TDC_RAMP_STEPS=3 signoff sim signoff/tdc.toml ramp`,
+schematic, bias and cells of commit dba59db) with the first conversion 20 ns after the start
+saw VBN at 0.825 V at that conversion against 0.842 V at the next one, so the first samples were
+taken on a moving bias although VALID was high. The bias's own settling is 56 ns at tt fine on
+the line bench (Bias and trim DAC, above). The bench clock now starts 60 ns after the start,
+while nothing switches, so the wait costs far less than clocked cycles, and the ramp prints VBN,
+VBP and VBT at its first and last conversion. The converter's settling under its whole load
+(about six times the line bench's gate load on VBN and VBP) is read from those figures.
+
+The same run gave codes 0, 17 and 33 for 10 %, 50 % and 90 % of full scale, invalid_samples 0,
+2.35 mW and 4733 CPU-s for three runs of 7, 6 and 10 clock cycles and the trim search, about
+3.3 CPU-minutes a cycle on a loaded machine. The 16 intervals therefore run in two parts beside
+the end cases (13, 13 and 10 cycles) rather than in one transient of 20 cycles.
+
+### Cost of the stage bench
+
+One 10 ns window of two stages with the bias costs about 78 CPU-s at tt (four windows of the
+first bench deck took 311 s of transient time, 18363 iterations over 3738 accepted and 1247
+rejected time points, 301 s of it loading the matrix). The step cap hardly matters: 20 ps and
+50 ps took 311 and about 305 s. The 35 positions a quarter cell apart, a warm-up window a part
+and the profile run make about 40 windows, 50 CPU-minutes a range, against the budget of two
+CPU-minutes a part. The bench runs in four parts side by side; its CPU stands in signoff/pending.
