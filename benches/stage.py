@@ -102,10 +102,11 @@ def window_figures(corner, wave, count, cells, td):
         # its window is the first pulse after this stage's window opens.
         if not fall1 < middle:
             raise BenchError(f"window {k}: this stage's enable falls at {fall1:.4e} s, after its window")
-        rises = [t for t in crossings(wave, "v(xs2.en)", level, "rise") if middle < t < end]
-        falls = [t for t in crossings(wave, "v(xs2.en)", level, "fall") if rises and rises[0] < t < end]
         # An amplifier output that never reaches the next window leaves its line where the
-        # reset put it, which counts as an enable of no length.
+        # reset put it, which counts as an enable of no length; one that outlasts the window
+        # runs the line until the window closes.
+        rises = [t for t in crossings(wave, "v(xs2.en)", level, "rise") if middle < t < end]
+        falls = [t for t in crossings(wave, "v(xs2.en)", level, "fall") if rises and rises[0] < t < end + 1e-9]
         elapsed = falls[0] - rises[0] if falls else 0.0
         bits = [int(np.interp(end - 0.2e-9, wave.time, wave.signal(name)) > level) for name in ("v(t3)", "v(t5)")]
         x, x_next = positions([fall1 - rise1, elapsed], cells, td)
