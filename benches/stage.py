@@ -30,7 +30,7 @@ def body(corner, widths, probes, name):
         rise = k * period + LAUNCH
         points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}",
                    f"{rise + EDGE + width:.5e} {vdd}", f"{rise + 2 * EDGE + width:.5e} 0"]
-    stop = len(widths) * period
+    stop = len(widths) * period + 1.5e-9  # the last window closes after its period
     return f"""
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
