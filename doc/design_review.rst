@@ -364,24 +364,25 @@ the plan as changed after it.
        bias has settled; the ramp prints VBN, VBP and VBT at its first and last conversion
      - ``tests/test_rtl_digital.py`` (preload on the pins in reset, VALID within five cycles);
        ``ramp`` prints invalid_samples and the bias levels
-     - Built. The bias's own settling misses 10 ns (line bench, tt fine: 24 ns after a step
-       from code 0, 56 ns after a step to code 0), listed as bias_settle
+     - Built: the ramp in CI converted with invalid_samples 0. The bias's own settling misses
+       10 ns (line bench, tt fine: 24 ns after a step from code 0, 56 ns after a step to code
+       0), listed as bias_settle, and VBP moved from 0.419 to 0.414 V over the fine ramp
    * - W2
      - The fixed parts of the chain are cells apart, so small intervals clip
      - serious
      - STOP delayed by five gated cells and a closing cell under the load of cell 1; each TA's K
        from three always-enabled cells and one buffer, near the next head
      - ``stage`` bench offset at tt in both ranges; front-end deck benches/front.sp
-     - Open, listed (stage_offset, front_offset). The closing cell's line front now adds about
-       1.4 fine cells to the head (pass gates), which neither fixed part copies yet
+     - Open, listed (stage_offset, front_offset, end_cases). The front end copies the closing
+       cell; the amplifiers' K does not yet hold the 1.4 fine cells that its pass gates add to
+       the head
    * - W3
      - The closing cell's idle front slows the ring
      - serious
      - Each front a whole stack with its own starve devices; pass gates hold both idle
        line-front inverter devices off in ring mode
      - ``trim`` prints each ring stage's delay beside ring_against_line
-     - Fixed at tt: +1.5 % fine and +0.1 % coarse (``signoff sim``, tt, schematic); other
-       corners run in CI
+     - Fixed: -1.1 to +1.5 % at every corner and range in the CI run of commit 451791c
    * - W4
      - A held edge does not restart where it stopped
      - serious
@@ -410,9 +411,10 @@ the plan as changed after it.
      - Steered sources on VBT, one unit an eighth of the sum, comparators with their own load
        diodes, K from matched cells
      - ``ta``: gain, offsets, ta_static_ua and ta_settle_pct; device count in the README
-     - Gain 1.979 at tt fine (met); 42 uA static (met); 63 devices against 60 and VP 0.63 %
-       off 10 ns after a trim step; coarse gain and the slow corner open (the output outlasts
-       RESEN), listed
+     - CI run of commit 451791c (code 16, schematic): gain 1.977 at fast fine (met), 1.907 at
+       tt fine, 0.78 at tt coarse, 0.000 at slow fine, where every output outlasts its window;
+       25 uA static at tt fine (met); 63 devices against 60; VP 1.29 % off 10 ns after a trim
+       step. Open, listed
    * - W8
      - A newcomer cannot start or trust the results
      - minor
@@ -437,8 +439,8 @@ the plan as changed after it.
      - serious
      - Segmented DAC: four segments, a low-bit step that grows with the segment, a coarse base
      - ``trim`` prints trim_step_pct at its code
-     - Fixed where measured: 0.42 % at tt fine, 2.35 % at tt coarse, 3.88 % at fast coarse
-       (``signoff sim``, schematic); every corner runs in CI
+     - Fixed: at most 3.7 % at the calibrated code at every corner and range in the CI run of
+       commit 451791c; the coarse LSB is met at every corner
    * - X3
      - A front end copying the enable driver counts it twice
      - serious
@@ -452,12 +454,12 @@ the plan as changed after it.
      - serious
      - Lines within 1.3 mW with any cancellation, TAs at 60 uA, bias at 0.28 mW
      - ``hold`` prints hold_energy_pj; ``power`` on the ramp
-     - Lines about 1.06 mW (estimate from 2.58 pJ a stage cycle), TA 42 uA, bias 0.255 mW; the
-       converter's power comes from the ramp in CI
+     - Supply power 1.91 mW at tt fine on the ramp in CI (met); lines about 1.06 mW (estimate
+       from 2.58 pJ a stage cycle), bias 0.255 mW
    * - X5
      - CI does not fit 60 minutes with 30-minute ramps
      - serious
      - Preloaded code from reset with no hold; end cases in a run of their own
      - Whole CI's wall time and each bench's CPU in the README
-     - Open: a converter cycle costs about 3 CPU-minutes, so the ramp runs in three transients
-       and CI takes longer than 60 minutes (converter_cpu, stage_cpu, ta_cpu)
+     - Open: a converter cycle costs about 3 CPU-minutes, so the ramp runs in three transients,
+       and the whole CI took 85 minutes wall on 8 cores (ci_time, converter_cpu, stage_cpu)

@@ -24,35 +24,49 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-The table below the hand table is written by `tools/results_table.py` from the last whole
-sign-off run, the clean-clone CI run of commit 34b4421 (`.ci/run` with an empty HOME), which
-ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0: every row that is not met is listed in
-signoff/pending, and the cal rows are met. Later commits change only docs and the pending
-reasons. The hand table holds `signoff sim` runs (schematic, every one): the line, trim and cal
-rows on the blocks of commit dbc80db, whose cells, bias and ring are unchanged since, and the TA
-rows on the present amplifier and select path. The cal figures come from the controller's RTL
-against the ring periods swept on transistors, a model of the closed loop.
+All figures below come from the clean-clone CI run of commit 451791c (`.ci/run` with an empty
+HOME, 85 minutes wall and 562 CPU-minutes on 8 cores), schematic, which ended with SIGNOFF OPEN
+for tdc and tdc_stage and exit 0. The generated table at the end is written by
+`tools/results_table.py` from that run's reports; the hand table holds figures that the same run
+printed but no row judges. Commits after that run change the stage bench's reading of a
+next-stage pulse that outlasts its window (not rerun in CI), the open items and the documents.
+The cal figures come from the controller's RTL against the ring periods swept on transistors, a
+model of the closed loop.
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
-| LSB after trim (ps) | 7.47 | 4.85 | 4.14 | 18.8 | 17.2 | 16.9 |
-| trim code | 31 | 31 | 0 | 31 | 11 | 7 |
-| ring against line (%) | +6.0 | +6.3 | +7.4 | +8.3 | +13.5 | +16.2 |
-| line Td at codes 0 / 16 / 31 (ps) | 67.7 / 61.8 / 60.0 | 44.7 / 40.4 / 39.1 | 33.4 / 29.8 / 28.7 | 319 / 194 / 150 | 199 / 122 / 97 | 189 / 99 / 75 |
-| line memory (%) | 0.002 | 0.003 | 0.004 | 1.47 | 1.90 | 2.87 |
-| TA gain | 1.790 | 2.004 | 2.143 | 0.019 | 1.560 | 1.941 |
-| TA offset after the head (cells) | -0.72 | -1.73 | -2.50 | -7.23 | -1.16 | -1.15 |
-| calibrated code error (model) | 0 | | 0 | 0 | | 0 |
+| trim code | 31 | 31 | 3 | 27 | 9 | 3 |
+| delay step at the code (%) | 0.41 | 0.42 | 2.35 | 3.54 | 3.09 | 3.69 |
+| ring against line (%) | +1.39 | +1.50 | +1.43 | +0.67 | +0.54 | -1.07 |
+| line Td at codes 0 / 16 / 31 (ps) | 85.4 / 67.7 / 61.0 | 56.6 / 44.1 / 39.5 | 42.2 / 32.4 / 28.9 | 329 / 223 / 140 | 196 / 133 / 88 | 175 / 105 / 65 |
+| bias settling to 0.2 %, worst trim step (ns) | 66.1 | 55.8 | 50.2 | 11.8 | 12.7 | 15.9 |
+| TA gain at code 16 | 0.000 | 1.907 | 1.977 | no figure | 0.781 | 2.065 |
+| TA offset after the head (cells) | -9.38 | +1.06 | +1.46 | no figure | -3.81 | -1.05 |
+| TA static current at code 16 (uA) | 27.2 | 25.3 | 29.6 | no figure | 33.7 | 39.5 |
+| held edge spread (cells) and stage-cycle energy (pJ) | | 0.42, 2.58 | | | 0.45, 2.62 | |
+| calibrated code error (model) | 0 | | 1 | 0 | | 0 |
 
-The whole converter at tt (ramp bench, clean-clone CI runs of commits 7c93444 and 34b4421, the
-same figures, schematic), now
-started from the operating point, gave a code gain of 1.002 in the fine range with codes far
-from the line (25.4 LSB, six falling steps, two wrong end cases) and 0.841 in the coarse range
-(17.4 LSB, one falling step, five wrong end cases), and a supply power of 2.26 mW (fine, over
-the 2 mW limit) and 1.95 mW (coarse). The earlier runs, started from zero volts, fired no amplifier
-for most of each run, so their 1.72 mW was not the converter's power (doc/failures.md). The amplifier's
-gain sigma over mean over 30 fixed-seed samples at tt fine is in the table below.
-The simulation options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
+The TA has no figure at slow coarse because the ta bench's calibration pulse ended before cell
+6 at code 16 there. At slow fine every amplifier output outlasted its window, so its gain reads
+zero. The TA holds 63 devices with its comparators, kit gates and cells.
+
+The whole converter at tt (ramp bench, 16 intervals from 10 % to 90 % of full scale, every
+sample with VALID high, the clock started 60 ns after the preloaded code reached the pins):
+
+| Figure | tt fine | tt coarse |
+|---|---|---|
+| trim code | 31 | 9 |
+| codes | 17 19 24 29 33 37 37 41 45 48 50 52 57 63 63 63 | 23 23 23 23 23 39 39 39 39 55 55 55 55 55 55 55 |
+| code gain, offset (LSB) | 0.938, +12.3 | 0.813, +15.0 |
+| largest distance from the line (LSB), falling steps | 3.40, 0 | 9.84, 0 |
+| end cases (0, 63, 63, 0, 0 expected) | 9 63 63 1 0 | 23 55 55 23 23 |
+| supply power (mW) | 1.91 | 1.61 |
+| VBN, VBP, VBT at the first and last conversion (V) | 0.822/0.822, 0.419/0.414, 0.468/0.467 | 0.454/0.451, 0.756/0.760, 0.390/0.390 |
+
+The fine codes rise monotonically but sit about 12 LSB high, and the coarse codes take only the
+values that stage 1 decides, because the amplifiers' outputs outlast their windows (the stage
+bench's next positions do not follow the input). The simulation options' interval error against
+trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
@@ -63,18 +77,18 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.4649 | ps | slow coarse=0 | 4.1357 | 7.4649 | missed on the schematic |
-| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 16.921 | ps | fast coarse=1 | 16.921 | 18.82 | missed on the schematic |
-| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 | 0.018769 |  | slow coarse=1 | 0.018769 | 2.1434 | missed on the schematic |
-| Time-amplifier gain mismatch, sigma over mean | at most 0.01 |  |  |  |  |  | not measured |
-| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.84099 |  | tt coarse=1 | 0.84099 | 1.0017 | missed on the schematic |
+| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.587 | ps | slow coarse=0 | 4.8032 | 7.587 | missed on the schematic |
+| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 19.729 | ps | tt coarse=1 | 19.729 | 20.122 | met on the schematic |
+| Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
+| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.21674 |  | tt coarse=0, sigma/mean of 30 samples | 0.21674 | 0.21674 | missed on the schematic |
+| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.81342 |  | tt coarse=1 | 0.81342 | 0.93836 | missed on the schematic |
 | Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
 | Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
 | Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
-| Supply power at 100 MS/s, fine range | at most 2 | 2.26 | mW | tt coarse=0 | 2.26 | 2.26 | missed on the schematic |
+| Supply power at 100 MS/s, fine range | at most 2 | 1.9094 | mW | tt coarse=0 | 1.9094 | 1.9094 | met on the schematic |
 | Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
 | Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
-| Calibrated code against the best code of a full sweep | at most 1 | 0 |  | slow coarse=0 | 0 | 0 | met on the schematic |
+| Calibrated code against the best code of a full sweep | at most 1 | 1 |  | fast coarse=0 | 0 | 1 | met on the schematic |
 | Search steps from reset to a held code | at least 5, at most 5 | 5 |  | slow coarse=0 | 5 | 5 | met on the schematic |
 | DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
 | INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
@@ -84,21 +98,28 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 15.897 | % | fast coarse=1 | 5.9671 | 15.897 | missed on the schematic |
-| Line cell delay against the time since enable, 0.3 to 5 ns (T9) | at most 1 | 2.8745 | % | fast coarse=1 | 0.002426 | 2.8745 | missed on the schematic |
-| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 | -7.2312 |  | slow coarse=1 | -7.2312 | -0.72178 | missed on the schematic |
-| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 | 10.37 |  | slow coarse=1 | 0.34601 | 10.37 | missed on the schematic |
-| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 | 1.1562 |  | tt coarse=1 | 0.11573 | 1.1562 | missed on the schematic |
+| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 1.4958 | % | tt coarse=0 | -1.0681 | 1.4958 | met on the schematic |
+| Line cell delay against the time since enable, 0.3 to 5 ns (T9) | at most 1 | 2.8578 | % | fast coarse=1 | 0.005576 | 2.8578 | missed on the schematic |
+| TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 |  |  |  |  |  | not measured |
+| TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 |  |  |  |  |  | not measured |
+| Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 |  |  |  |  |  | not measured |
 | Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
-| Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 60.03 | ps | slow coarse=0 | 60.03 | 60.03 | missed on the schematic |
-| Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 33.432 | ps | fast coarse=0 | 33.432 | 33.432 | missed on the schematic |
+| Position at which the stage's tap-3 decision changes, in cells | at least 2.5, at most 3.5 | 2.1654 |  | tt coarse=1 | 2.1654 | 2.491 | missed on the schematic |
+| Position at which the stage's tap-5 decision changes, in cells | at least 4.5, at most 5.5 | 4.1663 |  | tt coarse=1 | 4.1663 | 4.4947 | missed on the schematic |
+| Mean offset of the next stage's position against the ideal 1.5-bit transfer, in cells | at least -0.25, at most 0.25 | -12.287 |  | tt coarse=1 | -12.287 | -11.714 | missed on the schematic |
+| Largest deviation of the next stage's position from the offset ideal transfer, in cells | at most 0.15 | 8.7781 |  | tt coarse=1 | 3.9156 | 8.7781 | missed on the schematic |
+| Spread of residue minus stop position of a held and restarted line, 17 stops over two cells | at most 0.04 | 0.44517 |  | tt coarse=1 | 0.42185 | 0.44517 | missed on the schematic |
+| Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 61.038 | ps | slow coarse=0 | 61.038 | 61.038 | missed on the schematic |
+| Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 42.217 | ps | fast coarse=0 | 42.217 | 42.217 | missed on the schematic |
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1646 | 4645 |
-| ramp | 8521 | 16894 |
-| ta | 660 | 14467 |
-| trim | 395 | 1873 |
+| cal | 1202 | 3596 |
+| hold | 142 | 252 |
+| ramp | 6904 | 13361 |
+| stage | 2984 | 5958 |
+| ta | 269 | 4414 |
+| trim | 432 | 2205 |
 
 ### tdc_stage
 
@@ -110,7 +131,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 683 | 2609 |
+| ta | 363 | 1271 |
 
 <!-- results end -->
 
@@ -185,7 +206,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | see the CPU table above; about 100 minutes wall on 8 cores |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 85 minutes wall and 560 CPU-minutes on 8 cores (commit 451791c) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |

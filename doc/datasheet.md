@@ -1,4 +1,4 @@
-# TDC datasheet (first circuit, schematic)
+# TDC datasheet (schematic, not signed off)
 
 The converter measures the interval from a rising START edge to a rising STOP edge and gives a
 6-bit code three clock cycles later. All figures here come from the schematic at the corners of
@@ -26,6 +26,11 @@ does the same for the other range. VALID rises once both codes are held. A chang
 switches range and code at a cycle boundary, and VALID stays low for the samples in flight and
 16 cycles after.
 
+With CAL_BYPASS high the controller skips the search: RANGE follows COARSE and TRIM follows
+TRIM_IN from the start of reset, and the first conversion after reset is valid. The bias then
+needs up to about 56 ns (tt, fine range) to settle after the code changes, so a system that
+loads a new code this way must wait that long before it converts.
+
 | Condition | Code |
 |---|---|
 | STOP before START, or no edges | 0 |
@@ -33,12 +38,15 @@ switches range and code at a cycle boundary, and VALID stays low for the samples
 
 ## Status
 
-This circuit is not signed off. Its supply power at tt in the fine range is 1.72 mW (ramp
-bench, schematic), within the 2 mW limit. The time amplifier runs on a third of the
-trimmed sum in the fine range to stay within the power limit, and at that current it meets its
-gain only at the slow corner in the fine range; its zero-residue output drifts from one
-conversion to the next, and the coarse range misses. The fine LSB after trim is met at the
-typical corner only, and the coarse LSB at the slow corner only, because the ring runs 8 to 16 %
-behind the line in the coarse range. Calibration meets its rows at the slow and fast corners in
-both ranges on the controller model. The open items, each with its figure, are in
-signoff/pending, and the measured table with the run that made each figure is in the README.
+This circuit is not signed off. Its figures come from the clean-clone CI run named in the README
+(schematic), and every row that is not met stands in signoff/pending with its figure.
+
+- The coarse LSB after trim is met at every corner (19.7 to 20.1 ps), and the fine LSB at tt and
+  fast (4.90 and 4.80 ps). At the slow corner the fine cell cannot reach 40 ps (7.59 ps LSB).
+- The ring runs within 1.5 % of the line at every corner and range, and the trim DAC's delay
+  step at the calibrated code is at most 3.7 %.
+- Calibration meets its rows at the slow and fast corners in both ranges on the controller model.
+- The time amplifier meets its gain only at the fast corner in the fine range (1.977; 1.907 at
+  tt), because at the lower currents its output outlasts its window, and a held line restarts
+  up to 0.45 cell away from where it stopped. The
+  converter therefore does not yet convert: the figures of the ramp are in the README.

@@ -887,6 +887,15 @@ which is not explained yet. At the fast corner the outputs fit, the gain reads 2
 2.05 (coarse), and K sits 1.1 cells short in the coarse range, where the always-enabled window
 cells run faster than the line's.
 
+These runs used the bias with the binary DAC. With the segmented DAC the sum at code 16 is
+60 units of 0.24 uA (14.4 uA) against 29 uA before, so the amplifier's unit, an eighth of it,
+halved. The clean-clone CI run of commit 451791c, on the segmented DAC and the reworked closing
+cell, gave 1.907 at tt fine, 0.781 at tt coarse, 1.977 at fast fine and 2.065 at fast coarse,
+with 25 to 40 uA a TA. The slower comparators make the outputs outlast their windows at more
+corners, which the stage bench shows as next positions that do not follow the input. The
+amplifier's timing must scale with the unit, or its comparators must trip faster; neither is
+built yet.
+
 ## Bias and trim DAC
 
 ### Trim span and step
