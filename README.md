@@ -152,10 +152,10 @@ set the inner node on the side that fires next during the reset. Each line's swi
 one enable driver pair (`tdc_enable`). The closing cell (`tdc_close`) has a line front and a
 ring front, each a whole stack with starve devices of its own. In ring mode pass gates hold
 both line-front inverter devices off, so no node of the idle front joins the output and the ring
-runs within 2 % of the line at tt. A held line does not yet continue where it stopped: the
-switches' channel charge pushes partly switched outputs on at the stop and back at the restart,
-so residue minus stop position spreads over about 0.4 cell (`hold` bench, review W4,
-doc/failures.md).
+runs within 1.5 % of the line at every corner and range (CI run of commit 451791c). A held line
+does not yet continue where it stopped: the switches' channel charge pushes partly switched
+outputs on at the stop and back at the restart, so residue minus stop position spreads over
+about 0.4 cell (`hold` bench, review W4, doc/failures.md).
 
 The trim DAC has four segments picked by TRIM4 and TRIM3, and its low three bits add a step that
 grows with the segment, so each code moves the current by a near-constant ratio (5 to 10 %)
