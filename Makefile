@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block clean
+.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block stage-table clean
 
 all: cosim
 
@@ -61,6 +61,13 @@ hold: cosim
 	for coarse in 0 1; do \
 	  signoff sim records/hold.toml hold --corner $(CORNER) --at coarse=$$coarse --samples 0; \
 	done
+
+# The stage transfer at one corner in both ranges, its points written to doc/stage_transfer.md
+stage-table: cosim
+	for coarse in 0 1; do \
+	  signoff sim signoff/tdc.toml stage --corner $(CORNER) --at coarse=$$coarse --samples 0 --out build/signoff/stage_$$coarse || exit 1; \
+	done
+	$(PYTHON) tools/stage_table.py build/signoff/stage_0 build/signoff/stage_1
 
 # The time amplifier alone on driven RESEN and FIRED
 ta-block:
