@@ -614,8 +614,8 @@ add only their gate charge.
 ### A hold bench for CI
 
 `make hold` runs 22 stops at trap and reltol 1e-5 and costs about 15 CPU-minutes a range, far
-over a block bench's 2 CPU-minutes. The CI sweep (`benches/hold.py ci`, `signoff sim
-records/hold_ci.toml hold`) stops the line at 17 positions an eighth of a cell apart over two
+over a block bench's 2 CPU-minutes. The CI sweep (`benches/hold.py ci`, now `signoff sim
+signoff/tdc.toml hold`, first run from a configuration of its own) stops the line at 17 positions an eighth of a cell apart over two
 cells, ends each stopped run once tap 8 has crossed, and runs one stop through a whole stage
 cycle for the energy figure. The line's first input now rests high as in the stage, so the edge
 starts with the enable instead of 5.3 ns later, which shortens every run.
@@ -633,7 +633,7 @@ cycle's energy moved by 0.2 %.
 | coarse | hold_spread_cells | 0.367 | 159 |
 | coarse | hold_energy_pj | 2.613 | |
 
-(kept cell and drivers, `signoff sim records/hold_ci.toml hold`, tt, schematic, with a 10 ps
+(kept cell and drivers, the same sweep from its first configuration, tt, schematic, with a 10 ps
 cap in both ranges.) With the cap at a quarter of a nominal cell (10 ps fine, 40 ps coarse), on
 the kept closing cell, the same command gave 0.431 cell, 2.578 pJ and 119 CPU-s (fine) and
 0.369 cell, 2.618 pJ and 72 CPU-s (coarse).
