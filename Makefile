@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block stage-table clean
+.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block stage-table front clean
 
 all: cosim
 
@@ -68,6 +68,12 @@ stage-table: cosim
 	  signoff sim signoff/tdc.toml stage --corner $(CORNER) --at coarse=$$coarse --samples 0 --out build/signoff/stage_$$coarse || exit 1; \
 	done
 	$(PYTHON) tools/stage_table.py build/signoff/stage_0 build/signoff/stage_1
+
+# The front end's STOP delay against stage 1's effective head, both ranges
+front:
+	for coarse in 0 1; do \
+	  signoff sim records/front.toml front --corner $(CORNER) --at coarse=$$coarse --samples 0 || exit 1; \
+	done
 
 # The time amplifier alone on driven RESEN and FIRED
 ta-block:

@@ -1,7 +1,5 @@
 Front end against stage 1's effective head: PULSE width less the interval, against the pulse that just brings stage 1's edge to cell 1
 
-.include spice/tdc_front.sp
-.include spice/tdc_stage.sp
 .param code=16 interval=5
 .func bit(value, index) {floor(value/pow(2, index)) - 2*floor(value/pow(2, index + 1))}
 .param cell={(1 + 3*coarse)*40p}

@@ -372,7 +372,7 @@ the plan as changed after it.
      - serious
      - STOP delayed by five gated cells and a closing cell under the load of cell 1; each TA's K
        from three always-enabled cells and one buffer, near the next head
-     - ``stage`` bench offset at tt in both ranges; front-end deck benches/front.sp
+     - ``stage`` bench offset at tt in both ranges; ``make front``
      - Open, listed (stage_offset, front_offset, end_cases). The front end copies the closing
        cell; the amplifiers' K does not yet hold the 1.4 fine cells that its pass gates add to
        the head
@@ -447,8 +447,8 @@ the plan as changed after it.
      - STOP copy of the head cells and the closing cell only; the stage's enable rise and fall
        matched within 0.1 cell
      - ``stage`` offset; front-end deck; the ramp's end cases
-     - Open: front end +0.86 cell fine and +0.47 coarse against the head; the enable pair's
-       rise and fall differ by 16 ps (0.4 fine cell), listed
+     - Open: front end +1.32 cells fine and +0.92 coarse against the head (``make front``, tt,
+       code 16); the enable pair's rise and fall differ by 16 ps (0.35 fine cell), listed
    * - X4
      - The power split has no room for cancellation
      - serious

@@ -64,8 +64,8 @@ sample with VALID high, the clock started 60 ns after the preloaded code reached
 | VBN, VBP, VBT at the first and last conversion (V) | 0.822/0.822, 0.419/0.414, 0.468/0.467 | 0.454/0.451, 0.756/0.760, 0.390/0.390 |
 
 The fine codes rise monotonically but sit about 12 LSB high; their cause is not read on the
-converter's waveforms yet (the front end measured +0.86 cell against stage 1's head, about 7
-LSB, on its own deck). The coarse codes take only the values that stage 1 decides, because the
+converter's waveforms yet (the front end gives +1.32 cells against stage 1's head at tt fine,
+about 10 LSB at the output, on its own deck, `make front`). The coarse codes take only the values that stage 1 decides, because the
 amplifiers' outputs are cut by the next reset. The stage bench at commit b345896, after its
 change, gives a next-stage offset of -0.51 cell and slopes of -2.54, -1.61 and -2.26 in the fine
 range, and -4.10 cells with slopes near zero in the coarse range (`signoff sim`, tt, schematic;
@@ -216,6 +216,7 @@ Then, from the project's root:
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |
 | `make accuracy-converter` | six converter cycles under five option sets against the same reference | about 3 CPU-hours |
 | `make ta-block` | the amplifier alone on its block bench | a few CPU-minutes |
+| `make front` | the front end's STOP delay against stage 1's effective head, both ranges | about 2 CPU-minutes a range |
 | `make stage-table` | the stage bench at one corner in both ranges, its points into doc/stage_transfer.md | about 100 CPU-minutes, 30 minutes wall on 8 cores |
 | `make cal` | the closed calibration loop on transistors at slow and fast, both ranges | one to two CPU-hours a run |
 | `make ramp-corners` | the ramp at slow and fast, both ranges | about two CPU-hours a run |

@@ -1037,6 +1037,11 @@ first cell the same way helped only in the fine range. In the attempt with all s
 STOP, the two driver gates and the cells' rest levels added about three cells, which was not
 traced further. The six cells of the landed front end were not run on this bench.
 
+With the closing cell's pass gates merged (commit 451791c), `make front` (records/front.toml,
+tt, code 16, schematic) gives +1.32 cells in the fine range and +0.92 in the coarse range. The
+copy holds the same closing cell, so the pass gates alone do not explain the growth; the stage's
+enable pair still rises 305.5 ps and falls 321.5 ps after PULSE. Not traced further.
+
 The front end's clear, set by one sg13g2_dlygate4sd2_1, held RSTB below half the supply for about
 0.15 ns at tt in this bench, not the 0.3 ns its comment gave. With the cells' resets added to
 that net, the STOP flip-flop set at the operating point was not cleared at all.
