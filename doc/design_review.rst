@@ -463,3 +463,10 @@ the plan as changed after it.
      - Whole CI's wall time and each bench's CPU in the README
      - Open: a converter cycle costs about 3 CPU-minutes, so the ramp runs in three transients,
        and the whole CI took 85 minutes wall on 8 cores (ci_time, converter_cpu, stage_cpu)
+   * - Y1
+     - Documents claimed more than runs held: bias settling, fine LSB at 1.08 V, fast-fine
+       converter, trim drift, power, Icarus
+     - minor
+     - Statements narrowed
+     - Datasheet, README, signoff/pending read against runs
+     - Fixed in documents; rows pending

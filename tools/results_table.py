@@ -21,6 +21,13 @@ def bench_cpu(folder):
     return cpu
 
 
+# A sentence under a configuration's table for a row whose figure counts less than its words say.
+NOTES = {
+    "tdc": "The supply power row counts VDD and IREF of the transistor circuit. The logic (controller, "
+    "correction, VALID) runs as RTL, and its own power is not in the figure.",
+}
+
+
 def table(name):
     folder = ROOT / "build" / "signoff" / name
     path = folder / "spec" / "table.md"
@@ -28,6 +35,8 @@ def table(name):
         raise SystemExit(f"no table from a whole run of {name}: {path} is missing; run make signoff first")
     lines = [f"### {name}", "", f"From `signoff run signoff/{name}.toml` (schematic unless a status says otherwise).", ""]
     lines += path.read_text().strip().splitlines()
+    if name in NOTES:
+        lines += ["", NOTES[name]]
     cpu = bench_cpu(folder)
     if cpu:
         lines += ["", "| Bench | CPU of its longest run (s) | CPU of all its runs (s) |", "|---|---|---|"]

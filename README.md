@@ -39,12 +39,16 @@ model of the closed loop.
 | delay step at the code (%) | 0.41 | 0.42 | 2.35 | 3.54 | 3.09 | 3.69 |
 | ring against line (%) | +1.39 | +1.50 | +1.43 | +0.67 | +0.54 | -1.07 |
 | line Td at codes 0 / 16 / 31 (ps) | 85.4 / 67.7 / 61.0 | 56.6 / 44.1 / 39.5 | 42.2 / 32.4 / 28.9 | 329 / 223 / 140 | 196 / 133 / 88 | 175 / 105 / 65 |
-| bias settling to 0.2 %, worst trim step (ns) | 66.1 | 55.8 | 50.2 | 11.8 | 12.7 | 15.9 |
+| bias settling to 0.2 %, worst trim step, one line as the load (ns) | 66.1 | 55.8 | 50.2 | 11.8 | 12.7 | 15.9 |
 | TA gain at code 16 | 0.000 | 1.907 | 1.977 | no figure | 0.781 | 2.065 |
 | TA offset after the head (cells) | -9.38 | +1.06 | +1.46 | no figure | -3.81 | -1.05 |
 | TA static current at code 16 (uA) | 27.2 | 25.3 | 29.6 | no figure | 33.7 | 39.5 |
 | held edge spread (cells) and stage-cycle energy (pJ) | | 0.42, 2.58 | | | 0.45, 2.62 | |
 | calibrated code error (model) | 0 | | 1 | 0 | | 0 |
+
+The settling figures come from the line bench, whose bias drives one line of cells. With the
+whole converter as its load the fine-range bias settles several times more slowly, and these
+figures are not the converter's wait after a code change.
 
 The TA has no figure at slow coarse because the ta bench's calibration pulse ended before cell
 6 at code 16 there. At slow fine every amplifier output outlasted its window, so its gain reads
@@ -60,7 +64,7 @@ sample with VALID high, the clock started 60 ns after the preloaded code reached
 | code gain, offset (LSB) | 0.938, +12.3 | 0.813, +15.0 |
 | largest distance from the line (LSB), falling steps | 3.40, 0 | 9.84, 0 |
 | end cases (0, 63, 63, 0, 0 expected) | 9 63 63 1 0 | 23 55 55 23 23 |
-| supply power (mW) | 1.91 | 1.61 |
+| supply power, VDD and IREF of the transistor circuit, logic not counted (mW) | 1.91 | 1.61 |
 | VBN, VBP, VBT at the first and last conversion (V) | 0.822/0.822, 0.419/0.414, 0.468/0.467 | 0.454/0.451, 0.756/0.760, 0.390/0.390 |
 
 The fine codes rise monotonically but sit about 12 LSB high; their cause is not read on the

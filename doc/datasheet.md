@@ -27,9 +27,14 @@ switches range and code at a cycle boundary, and VALID stays low for the samples
 16 cycles after.
 
 With CAL_BYPASS high the controller skips the search: RANGE follows COARSE and TRIM follows
-TRIM_IN from the start of reset, and the first conversion after reset is valid. The bias then
-needs up to about 56 ns (tt, fine range) to settle after the code changes, so a system that
-loads a new code this way must wait that long before it converts.
+TRIM_IN from the start of reset, and the first conversion after reset is valid. The bias must
+settle after the code changes before a conversion is exact. The line bench gives up to about
+56 ns (tt, fine range) to 0.2 %, but it loads the bias with one line of cells only. With the
+whole converter as its load the fine-range bias settles several times more slowly, and 56 ns is
+not enough.
+
+The trim sets the LSB at the supply and temperature of the calibration and holds the code until
+RST_N, so a system must restart calibration after its supply or temperature has moved.
 
 | Condition | Code |
 |---|---|
@@ -41,12 +46,17 @@ loads a new code this way must wait that long before it converts.
 This circuit is not signed off. Its figures come from the clean-clone CI run named in the README
 (schematic), and every row that is not met stands in signoff/pending with its figure.
 
-- The coarse LSB after trim is met at every corner (19.7 to 20.1 ps), and the fine LSB at tt and
-  fast (4.90 and 4.80 ps). At the slow corner the fine cell cannot reach 40 ps (7.59 ps LSB).
+- The coarse LSB after trim is met at the three corners of the configuration (19.7 to 20.1 ps).
+  The fine LSB is met at the tt and fast corners as the configuration defines them (1.2 V and
+  27 C, 1.32 V and 85 C: 4.90 and 4.80 ps). It fails at 1.08 V on typical transistors as well
+  as on slow ones (7.59 ps at the slow corner), because code 31 still leaves the fine cell
+  slower than 40 ps there.
 - The ring runs within 1.5 % of the line at every corner and range, and the trim DAC's delay
   step at the calibrated code is at most 3.7 %.
 - Calibration meets its rows at the slow and fast corners in both ranges on the controller model.
-- The time amplifier meets its gain only at the fast corner in the fine range (1.977; 1.907 at
-  tt), because at the lower currents its output outlasts its window, and a held line restarts
-  up to 0.45 cell away from where it stopped. The
-  converter therefore does not yet convert: the figures of the ramp are in the README.
+- At trim code 16 the time amplifier meets its gain only at the fast corner in the fine range
+  (1.977; 1.907 at tt), because at the lower currents its output outlasts its window, and a held
+  line restarts up to 0.45 cell away from where it stopped. At the code the trim selects at the
+  fast corner in the fine range (code 3) the amplifier's currents are lower, its output outlasts
+  the next window, and the converter returns stage 1's digits only. The converter therefore
+  does not yet convert: the figures of the ramp are in the README.

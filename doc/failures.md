@@ -25,6 +25,12 @@ We kept the cell that centres the typical corner: a fine diode of 0.5 um (41.2 /
 at tt, 60.1 ps at slow code 31, 30.5 ps at fast code 0). lsb_fine is pending at the slow and
 fast corners with these figures.
 
+The limit is the supply, not only the slow transistors. At 1.08 V on typical transistors code
+31 also leaves the fine cell slower than 40 ps, at both ends of the temperature range, so the
+fine LSB is met only at the configuration's tt and fast corners (1.2 V and 1.32 V). The coarse
+range has its target inside the trim span, or within the row at code 31, at every crossing of
+supply, temperature and transistors.
+
 ## Wide single-finger devices in the PSP models
 
 A diode-connected sg13_lv_pmos of 52 um in one finger needed more gate drive than one of 8 um at
@@ -1005,6 +1011,23 @@ holds VALID low for 160 ns after a trim change, while the memory moves every con
 bias that meets both needs a lower source impedance on VBN and VBP than a diode at 6 uA, which
 costs supply current or a buffer.
 
+### Settling under the whole converter
+
+The settling figures above come from the line bench, where the bias drives one line of gated
+cells. In the converter the same bias drives the front end, the three stages, the back end and
+the amplifiers, several times that gate load, so the fine-range levels settle several times more
+slowly after a code change than on the line bench. A CAL_BYPASS system that waits the line
+bench's 56 ns converts on a moving bias. The calibration's decisions keep enough margin in
+counts for the slower settling at the slow and fast corners. The cure is the same as for the 10
+ns budget, a lower source impedance on VBN and VBP, and it is not built.
+
+### A trim code held while supply or temperature moves
+
+The trim code is found at the supply and temperature of the calibration and held until RST_N.
+The cell's delay moves with both, so at the held code the LSB leaves its window when either
+moves within the specified range after calibration, in both ranges. The design has no tracking
+of its own, so a system must restart calibration after such a move.
+
 ## Front end
 
 ### STOP delay against stage 1's effective head
@@ -1080,3 +1103,22 @@ rejected time points, 301 s of it loading the matrix). The step cap hardly matte
 50 ps took 311 and about 305 s. The 35 positions a quarter cell apart, a warm-up window a part
 and the profile run make about 40 windows, 50 CPU-minutes a range, against the budget of two
 CPU-minutes a part. The bench runs in four parts side by side; its CPU stands in signoff/pending.
+
+### The converter at the fast corner in the fine range
+
+At the fast corner in the fine range the trim selects code 3 (trim bench in CI, schematic).
+The amplifier's currents fall with the trim code, and its window and RESUME come from kit delay
+gates that do not scale, so at code 3 stage 1's amplifier output rises so late that stage 2's
+edge cannot reach its taps before the next CLK rise closes its decisions. Stages 2 and 3 and the
+back end then decide nothing, and the converter returns stage 1's digits only, as at tt coarse.
+At code 16, where the ta bench runs, the residue reaches the back end, so the ta bench's gain
+at the fast corner in the fine range (1.977) does not show this failure. It is the failure
+listed for ta_gain and stays open with it.
+
+## The logic does not compile in Icarus
+
+Icarus 13 (`iverilog -g2012` on tdc_digital.sv, tdc_cal.sv and tdc_correct.sv) stops at
+tdc_cal.sv line 170 with "This assignment requires an explicit cast". The reset branch assigns
+the enumerated state from a conditional (`cal_bypass ? DONE : START`), which Verilator accepts,
+but Icarus wants the conditional cast to the state's type. The Icarus reset test is not built,
+so nothing caught it. It stays open with logic_reset.
