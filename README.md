@@ -24,12 +24,12 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit 451791c (`.ci/run` with an empty
-HOME, 85 minutes wall and 562 CPU-minutes on 8 cores), schematic, which ended with SIGNOFF OPEN
-for tdc and tdc_stage and exit 0. The generated table at the end is written by
-`tools/results_table.py` from that run's reports; the hand table holds figures that the same run
-printed but no row judges. Commits after that run change the stage bench's reading of a
-next-stage pulse that outlasts its window (not rerun in CI), the open items and the documents.
+All figures below come from the clean-clone CI run of commit 93c2734 (`.ci/run` with an empty
+HOME, 81 minutes wall on 8 cores, 516 CPU-minutes printed by the benches' runs), schematic,
+which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table at the end
+is written by `tools/results_table.py` from that run's reports, and the hand table holds figures
+that the same run printed but no row judges. Its circuits are those of commit 451791c, whose CI
+run gave the same figures except the stage bench's, which has changed since.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
 model of the closed loop.
 
@@ -70,10 +70,9 @@ sample with VALID high, the clock started 60 ns after the preloaded code reached
 The fine codes rise monotonically but sit about 12 LSB high; their cause is not read on the
 converter's waveforms yet (the front end gives +1.32 cells against stage 1's head at tt fine,
 about 10 LSB at the output, on its own deck, `make front`). The coarse codes take only the values that stage 1 decides, because the
-amplifiers' outputs are cut by the next reset. The stage bench at commit b345896, after its
-change, gives a next-stage offset of -0.51 cell and slopes of -2.54, -1.61 and -2.26 in the fine
-range, and -4.10 cells with slopes near zero in the coarse range (`signoff sim`, tt, schematic;
-points in doc/stage_transfer.md). The simulation options' interval error against
+amplifiers' outputs are cut by the next reset. The stage bench gives a next-stage offset of
+-0.51 cell and slopes of -2.54, -1.61 and -2.26 in the fine range, and -4.10 cells with slopes
+near zero in the coarse range (tt, schematic, points in doc/stage_transfer.md). The simulation options' interval error against
 trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
@@ -114,20 +113,22 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
 | Position at which the stage's tap-3 decision changes, in cells | at least 2.5, at most 3.5 | 2.1654 |  | tt coarse=1 | 2.1654 | 2.491 | missed on the schematic |
 | Position at which the stage's tap-5 decision changes, in cells | at least 4.5, at most 5.5 | 4.1663 |  | tt coarse=1 | 4.1663 | 4.4947 | missed on the schematic |
-| Mean offset of the next stage's position against the ideal 1.5-bit transfer, in cells | at least -0.25, at most 0.25 | -12.287 |  | tt coarse=1 | -12.287 | -11.714 | missed on the schematic |
-| Largest deviation of the next stage's position from the offset ideal transfer, in cells | at most 0.15 | 8.7781 |  | tt coarse=1 | 3.9156 | 8.7781 | missed on the schematic |
+| Mean offset of the next stage's position against the ideal 1.5-bit transfer, in cells | at least -0.25, at most 0.25 | -4.0989 |  | tt coarse=1 | -4.0989 | -0.51294 | missed on the schematic |
+| Largest deviation of the next stage's position from the offset ideal transfer, in cells | at most 0.15 | 2.8422 |  | tt coarse=1 | 1.1166 | 2.8422 | missed on the schematic |
 | Spread of residue minus stop position of a held and restarted line, 17 stops over two cells | at most 0.04 | 0.44517 |  | tt coarse=1 | 0.42185 | 0.44517 | missed on the schematic |
 | Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 61.038 | ps | slow coarse=0 | 61.038 | 61.038 | missed on the schematic |
 | Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 42.217 | ps | fast coarse=0 | 42.217 | 42.217 | missed on the schematic |
 
+The supply power row counts VDD and IREF of the transistor circuit. The logic (controller, correction, VALID) runs as RTL, and its own power is not in the figure.
+
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1202 | 3596 |
-| hold | 142 | 252 |
-| ramp | 6904 | 13361 |
-| stage | 2984 | 5958 |
-| ta | 269 | 4414 |
-| trim | 432 | 2205 |
+| cal | 1136 | 3433 |
+| hold | 105 | 197 |
+| ramp | 6509 | 12530 |
+| stage | 2848 | 5685 |
+| ta | 281 | 4349 |
+| trim | 426 | 2190 |
 
 ### tdc_stage
 
@@ -139,7 +140,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 363 | 1271 |
+| ta | 353 | 1257 |
 
 <!-- results end -->
 
@@ -160,7 +161,7 @@ set the inner node on the side that fires next during the reset. Each line's swi
 one enable driver pair (`tdc_enable`). The closing cell (`tdc_close`) has a line front and a
 ring front, each a whole stack with starve devices of its own. In ring mode pass gates hold
 both line-front inverter devices off, so no node of the idle front joins the output and the ring
-runs within 1.5 % of the line at every corner and range (CI run of commit 451791c). A held line
+runs within 1.5 % of the line at every corner and range (CI run of commit 93c2734). A held line
 does not yet continue where it stopped: the switches' channel charge pushes partly switched
 outputs on at the stop and back at the restart, so residue minus stop position spreads over
 about 0.4 cell (`hold` bench, review W4, doc/failures.md).
@@ -214,7 +215,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 85 minutes wall and 560 CPU-minutes on 8 cores (commit 451791c) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 81 minutes wall on 8 cores, about 520 CPU-minutes in the benches' runs (commit 93c2734) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |
