@@ -72,8 +72,8 @@ converter's waveforms yet (the front end gives +1.32 cells against stage 1's hea
 about 10 LSB at the output, on its own deck, `make front`). The coarse codes take only the values that stage 1 decides, because the
 amplifiers' outputs are cut by the next reset. The stage bench gives a next-stage offset of
 -0.51 cell and slopes of -2.54, -1.61 and -2.26 in the fine range, and -4.10 cells with slopes
-near zero in the coarse range (tt, schematic, points in doc/stage_transfer.md). The simulation options' interval error against
-trap at reltol 1e-5 is in doc/accuracy.md.
+near zero in the coarse range (tt, schematic, points in doc/stage_transfer.md). The simulation
+options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
