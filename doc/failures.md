@@ -23,13 +23,14 @@ moves the fine delay by only 5 %.
 
 We kept the cell that centres the typical corner: a fine diode of 0.5 um (41.2 / 40.0 / 39.2 ps
 at tt, 60.1 ps at slow code 31, 30.5 ps at fast code 0). lsb_fine is pending at the slow and
-fast corners with these figures.
+fast corners with these figures then.
 
-The limit is the supply, not only the slow transistors. At 1.08 V on typical transistors code
-31 also leaves the fine cell slower than 40 ps, at both ends of the temperature range, so the
-fine LSB is met only at the configuration's tt and fast corners (1.2 V and 1.32 V). The coarse
-range has its target inside the trim span, or within the row at code 31, at every crossing of
-supply, temperature and transistors.
+The limit is the supply, not only the slow transistors. Stage 1's ring and the line at code 31,
+run at 1.08 V on typical transistors outside the benches here, show that code 31 also leaves the
+fine cell slower than 40 ps, at both ends of the temperature range, so the fine LSB is met only
+at the configuration's tt and fast corners (1.2 V and 1.32 V). The coarse range has its target
+inside the trim span, or within the row at code 31, at every crossing of supply, temperature and
+transistors.
 
 ## Wide single-finger devices in the PSP models
 
@@ -1015,11 +1016,12 @@ costs supply current or a buffer.
 
 The settling figures above come from the line bench, where the bias drives one line of gated
 cells. In the converter the same bias drives the front end, the three stages, the back end and
-the amplifiers, several times that gate load, so the fine-range levels settle several times more
-slowly after a code change than on the line bench. A CAL_BYPASS system that waits the line
-bench's 56 ns converts on a moving bias. The calibration's decisions keep enough margin in
-counts for the slower settling at the slow and fast corners. The cure is the same as for the 10
-ns budget, a lower source impedance on VBN and VBP, and it is not built.
+the amplifiers, several times that gate load. A run of the bias with the whole tdc_core as its
+load (tt, fine range, clock stopped, outside the benches here) settled several times more slowly
+after a code change than the line bench. A CAL_BYPASS system that waits the line bench's 56 ns
+converts on a moving bias. The calibration's decisions keep enough margin in counts for the
+slower settling at the slow and fast corners. The cure is the same as for the 10 ns budget, a
+lower source impedance on VBN and VBP, and it is not built.
 
 ### A trim code held while supply or temperature moves
 
@@ -1106,14 +1108,15 @@ CPU-minutes a part. The bench runs in four parts side by side; its CPU stands in
 
 ### The converter at the fast corner in the fine range
 
-At the fast corner in the fine range the trim selects code 3 (trim bench in CI, schematic).
-The amplifier's currents fall with the trim code, and its window and RESUME come from kit delay
-gates that do not scale, so at code 3 stage 1's amplifier output rises so late that stage 2's
-edge cannot reach its taps before the next CLK rise closes its decisions. Stages 2 and 3 and the
-back end then decide nothing, and the converter returns stage 1's digits only, as at tt coarse.
-At code 16, where the ta bench runs, the residue reaches the back end, so the ta bench's gain
-at the fast corner in the fine range (1.977) does not show this failure. It is the failure
-listed for ta_gain and stays open with it.
+At the fast corner in the fine range the trim selects code 3 (trim bench in CI, schematic). A
+whole-converter run at that corner with CAL_BYPASS at code 3, outside CI, with stage 1's
+amplifier output read on its waveforms, showed the failure. The amplifier's currents fall with
+the trim code, and its window and RESUME come from kit delay gates that do not scale, so at code
+3 stage 1's amplifier output rises so late that stage 2's edge cannot reach its taps before the
+next CLK rise closes its decisions. Stages 2 and 3 and the back end then decide nothing, and the
+converter returns stage 1's digits only, as at tt coarse. At code 16, where the ta bench runs,
+the residue reaches the back end, so the ta bench's gain at the fast corner in the fine range
+(1.977) does not show this failure. It is the failure listed for ta_gain and stays open with it.
 
 ## The logic does not compile in Icarus
 
