@@ -462,7 +462,7 @@ the plan as changed after it.
      - Preloaded code from reset with no hold; end cases in a run of their own
      - Whole CI's wall time and each bench's CPU in the README
      - Open: a converter cycle costs about 3 CPU-minutes, so the ramp runs in three transients,
-       and the whole CI took 81 minutes wall on 8 cores in the CI run of commit 93c2734
+       and the whole CI took 78 minutes wall on 8 cores in the CI run of commit 9eecaa7
        (ci_time, converter_cpu, stage_cpu)
    * - Y1
      - Documents claimed more than runs held: bias settling, fine LSB at 1.08 V, fast-fine

@@ -24,8 +24,8 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit 93c2734 (`.ci/run` with an empty
-HOME, 81 minutes wall on 8 cores, 516 CPU-minutes printed by the benches' runs), schematic,
+All figures below come from the clean-clone CI run of commit 9eecaa7 (`.ci/run` with an empty
+HOME, 78 minutes wall on 8 cores, 510 CPU-minutes printed by the benches' runs), schematic,
 which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table at the end
 is written by `tools/results_table.py` from that run's reports, and the hand table holds figures
 that the same run printed but no row judges. Its circuits are those of commit 451791c, whose CI
@@ -123,12 +123,12 @@ The supply power row counts VDD and IREF of the transistor circuit. The logic (c
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1136 | 3433 |
-| hold | 105 | 197 |
-| ramp | 6509 | 12530 |
-| stage | 2848 | 5685 |
-| ta | 281 | 4349 |
-| trim | 426 | 2190 |
+| cal | 1144 | 3505 |
+| hold | 153 | 263 |
+| ramp | 6327 | 12241 |
+| stage | 2697 | 5388 |
+| ta | 279 | 4708 |
+| trim | 419 | 2084 |
 
 ### tdc_stage
 
@@ -140,7 +140,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 353 | 1257 |
+| ta | 334 | 1160 |
 
 <!-- results end -->
 
@@ -161,7 +161,7 @@ set the inner node on the side that fires next during the reset. Each line's swi
 one enable driver pair (`tdc_enable`). The closing cell (`tdc_close`) has a line front and a
 ring front, each a whole stack with starve devices of its own. In ring mode pass gates hold
 both line-front inverter devices off, so no node of the idle front joins the output and the ring
-runs within 1.5 % of the line at every corner and range (CI run of commit 93c2734). A held line
+runs within 1.5 % of the line at every corner and range (CI run of commit 9eecaa7). A held line
 does not yet continue where it stopped: the switches' channel charge pushes partly switched
 outputs on at the stop and back at the restart, so residue minus stop position spreads over
 about 0.4 cell (`hold` bench, review W4, doc/failures.md).
@@ -215,7 +215,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 81 minutes wall on 8 cores (commit 93c2734) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 78 minutes wall on 8 cores (commit 9eecaa7) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |
