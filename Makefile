@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block stage-table front clean
+.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block stage-table front crossed clean
 
 all: cosim
 
@@ -78,6 +78,21 @@ front:
 # The time amplifier alone on driven RESEN and FIRED
 ta-block:
 	signoff sim records/ta_block.toml ta_block --corner $(CORNER) --at coarse=$(COARSE) --samples 0
+
+# Each block's shortest bench at the crossings of records/crossed.toml, both ranges, JOBS runs
+# side by side (one ngspice thread a run, one folder a run), tabulated in doc/crossed_corners.md
+CROSSED_CORNERS ?= slow_cold_high fast_hot_low slow_hot fast_cold slow_passives_fast fast_passives_slow sf fs
+CROSSED_BENCHES ?= cal trim ta hold line ta_block front
+CROSSED_RANGES ?= 0 1
+JOBS ?= 8
+crossed: cosim
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do for coarse in $(CROSSED_RANGES); do \
+	  rm -rf build/crossed/$${bench}_$${corner}_$$coarse*; echo $$bench $$corner $$coarse; \
+	done; done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim records/crossed.toml $$0 --corner $$1 --at coarse=$$2 --samples 0 --out build/crossed/$$0_$$1_$$2 \
+	   > build/crossed/$$0_$$1_$$2.log 2>&1; echo $$? > build/crossed/$$0_$$1_$$2.exit'
+	$(PYTHON) tools/crossed_table.py build/crossed > doc/crossed_corners.md
 
 clean:
 	rm -rf build

@@ -14,9 +14,10 @@ vb3 tr3 0 {bit(code, 3)*vdd}
 vb4 tr4 0 {bit(code, 4)*vdd}
 xbias vdd 0 iref range tr0 tr1 tr2 tr3 tr4 vbn vbp vbt tdc_bias
 
-* CLOCK LOW FROM 0.5 NS, HIGH FROM 2 NS
-* The low phase clears the front end's flip-flops; stage 1's window opens after the rise.
-vclk clk 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
+* CLOCK LOW UNTIL 2 NS, THEN HIGH
+* The low phase clears the front end's flip-flops and resets stage 1's line, so the operating
+* point is taken in reset, with every held node defined; stage 1's window opens after the rise.
+vclk clk 0 pwl(0 0 2n 0 2.05n {vdd})
 xphf phf clk vdd 0 sg13g2_buf_2
 xph1 ph1 clk vdd 0 sg13g2_buf_4
 
@@ -32,8 +33,9 @@ xs1 vdd 0 pulse ph1 0 vbn vbp vbt out t3 t5 ro tdc_stage
 .control
 set num_threads=1
 save vdd start stop pulse xs1.en xs1.c0 xs1.c1 xs1.c2 xs1.c3 xs1.c4 xs1.c5
-* Fourteen coarse cells after the start, long enough for either range.
-tran 2p 6.8n 0 2p
+* 42 nominal coarse cells after the start: stage 1's edge reaches cell 3 at the slow corner in
+* the coarse range, where a code-16 cell is 1.4 times nominal.
+tran 2p 10.2n 0 2p
 meas tran t_start when v(start)=0.5*{vdd} rise=1
 meas tran t_stop when v(stop)=0.5*{vdd} rise=1
 meas tran pulse_rise when v(pulse)=0.5*{vdd} rise=1

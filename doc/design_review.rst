@@ -10,7 +10,9 @@ and V1 to V6 from a review of the first circuit and of the plan changed after it
 from a review of the rebuilt time amplifier (a charge window timed by cells, both sinks running
 from RESEN), H1 from the measurement of a held and restarted line, and W1 to W9 and X1 to X5
 from a review of the converter at tt that read every stage's waveforms, with a fresh reading of
-the plan as changed after it.
+the plan as changed after it. Z1 comes from the blocks' benches at the crossed corners
+(``make crossed``, doc/crossed_corners.md), and Z2 to Z7 from a review of the count threshold
+as Z1 changed it, given the specification, the changed plan and the swept ring periods.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +225,8 @@ the plan as changed after it.
      - serious
      - Nominal count 111 and a threshold of 114 in the controller and in the trim search
      - ``ring_against_line`` at every corner
-     - Ratio removed; the controller and the trim search keep a bit while the count is at most 114.
+     - Ratio removed; the controller and the trim search keep a bit while the count is at most 111
+       (fine, since Z1) or 114 (coarse).
        The ring runs 8.3 % (tt) and 11.6 % (fast) slower than the line in the fine range. Open,
        listed
    * - T8
@@ -266,8 +269,9 @@ the plan as changed after it.
      - serious
      - Threshold of 114, half a low-code step above the nominal count
      - ``cal_error``; the trim search uses the same rule
-     - Fixed in the controller and the trim search; the logic test checks every trial against the
-       rule and fails with a threshold of 111
+     - Fixed in the coarse range. The fine range keeps a bit at or below 111 since Z1, because
+       its steps at fast are 3.0 % at most; the logic test checks every trial against each
+       range's threshold
    * - V4
      - A converter run would first calibrate for 280 cycles
      - serious
@@ -471,3 +475,51 @@ the plan as changed after it.
      - Statements narrowed
      - Datasheet, README, signoff/pending read against runs
      - Fixed in documents; rows pending
+   * - Z1
+     - At ss, 1.32 V, -20 C the fine search ends 5 codes from the best code (3 at sf): near the
+       top codes the ring moves 0.35 to 0.8 % a code, so 114 sits up to five codes above 111
+     - serious
+     - Fine threshold 111, the nominal count; coarse keeps 114
+     - ``cal`` in ``make crossed``; ``cal_error`` at slow and fast in CI
+     - Fixed: @Z1@
+   * - Z2
+     - With 114 the coarse search can end 3.4 % fast (fast_hot_low, code 6, -3.23 %), more than
+       half a step and one count
+     - minor
+     - Budget restated: coarse -3.4 % to one step less 2.6 %; within Td 4 %
+     - Search over every swept period table with every count phase
+     - Restated (README, departures)
+   * - Z3
+     - Steps exceed the text's bounds: coarse 5.4 % (fast_passives_slow, codes 3 to 4), fine 3.0 %
+       (fast_cold, codes 1 to 2)
+     - minor
+     - Budget the measured steps; the coarse steps alternate small and large, not evened out
+     - ``trim`` delay step at every corner and crossing
+     - Open, listed under crossed_corners
+   * - Z4
+     - With 111 the fine search can end up to 0.8 % fast (slow_cold_high, code 26)
+     - minor
+     - Bound stated as -0.8 % to one step and 0.1 %
+     - Same search
+     - Restated
+   * - Z5
+     - The plan's case for 114 (a 7 % fine step at fast) is not in the present sweeps, whose fine
+       steps at fast are 3.0 % at most
+     - minor
+     - Cite the cases that reproduce (Z1)
+     - None
+     - Restated
+   * - Z6
+     - The coarse ring runs 4.0 % faster than its line at ff, 1.32 V, -20 C, twice the ring
+       budget; with 8 % on the LSB the budget does not close there
+     - serious
+     - Match the ring to the line in the circuit; the threshold must not cancel it
+     - ``ring_against_line`` in ``make crossed``
+     - Open, listed under crossed_corners
+   * - Z7
+     - The fine range ends at the top of the DAC's span at tt (+0.11 %), ff, 1.08 V, 85 C
+       (+0.86 %) and fs (+1.61 %), with no code to spare; extraction only slows the ring
+     - minor
+     - Widen the span with the fine cell (C1)
+     - ``trim`` code at every corner and crossing, then on the extracted stage
+     - Open, listed under crossed_corners

@@ -3,7 +3,10 @@ module tdc_cal #(
   parameter int WAIT_CYCLES      = 8,
   parameter int WINDOW_FINE      = 8,
   parameter int WINDOW_COARSE    = 32,
-  parameter int THRESHOLD_FINE   = 114,   // nominal 111 plus half a low-code step
+  // A bit is kept while the count is at most the threshold. Fine: the nominal 111, since the
+  // fine steps near the top codes are under 1 %, where three counts more span up to five codes.
+  // Coarse: 111 plus half a low-code step, since its steps are 2 to 3.2 % where it lands.
+  parameter int THRESHOLD_FINE   = 111,
   parameter int THRESHOLD_COARSE = 114
 ) (
   input  logic       clk,

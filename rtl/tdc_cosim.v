@@ -3,9 +3,10 @@ module tdc_cosim #(
   parameter WAIT_CYCLES      = 8,
   parameter WINDOW_FINE      = 8,
   parameter WINDOW_COARSE    = 32,
-  // A bit is kept while the ring counts at most this many cycles in 80 ns or 320 ns:
-  // the nominal 111 plus half a low-code step, so the search rounds instead of landing slow.
-  parameter THRESHOLD_FINE   = 114,
+  // A bit is kept while the ring counts at most this many cycles in 80 ns or 320 ns: the
+  // nominal 111 in the fine range, whose steps near the top codes are under 1 %; in the
+  // coarse range 111 plus half a low-code step, so its search rounds instead of landing slow.
+  parameter THRESHOLD_FINE   = 111,
   parameter THRESHOLD_COARSE = 114,
   parameter HOLD_CYCLES      = 16
 ) (

@@ -3,7 +3,7 @@ module tdc_digital #(
   parameter int WAIT_CYCLES      = 8,
   parameter int WINDOW_FINE      = 8,
   parameter int WINDOW_COARSE    = 32,
-  parameter int THRESHOLD_FINE   = 114,
+  parameter int THRESHOLD_FINE   = 111,
   parameter int THRESHOLD_COARSE = 114,
   parameter int HOLD_CYCLES      = 16
 ) (

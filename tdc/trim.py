@@ -5,9 +5,9 @@ RING_STAGES = 9
 RING_NODES = [f"xdut.c{k}" for k in range(RING_STAGES)]
 
 # The controller's rule: 111 ring cycles is nominal, and a bit is kept while the count is at
-# most half a low-code step above it.
+# most 111 in the fine range and half a low-code step above it (114) in the coarse range.
 COUNT_WINDOW = {0: 80e-9, 1: 320e-9}
-COUNT_LIMIT = 114
+COUNT_LIMIT = {0: 111, 1: 114}
 
 
 def bias_lines(corner):
@@ -47,7 +47,7 @@ tran {corner.td_nominal / 8:.3e} {stop:.4e} 0 {step_cap(corner.td_nominal / 8):.
 meas tran p{bit} trig v(ro) val={corner.vdd / 2} rise=1 td={settle:.4e} targ v(ro) val={corner.vdd / 2} rise=3 td={settle:.4e}
 let count = floor({window:.4e}/(p{bit}/2))
 echo "trial_{bit}_count = $&count"
-if count > {COUNT_LIMIT}
+if count > {COUNT_LIMIT[corner.coarse]}
   alterparam b{bit} = 0
 else
   let kept = $code + {1 << bit}

@@ -9,10 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["tdc_digital.sv", "tdc_cal.sv", "tdc_correct.sv"]
 
 # The ring model gives 97.01 + code ring cycles per fine window and the same per
-# coarse window at code - 6. A bit is kept while the count is at most 114, so the
-# search lands on 17 and 23: those codes count 114 and the next ones 115.
-THRESHOLD = 114
-EXPECTED_FINE = 17
+# coarse window at code - 6. A bit is kept while the count is at most 111 (fine) or
+# 114 (coarse), so the search lands on 14 and 23: those codes count 111 and 114, and
+# the next ones one more.
+THRESHOLD = {"fine": 111, "coarse": 114}
+EXPECTED_FINE = 14
 EXPECTED_COARSE = 23
 
 TESTBENCH = r"""
@@ -369,9 +370,10 @@ def test_digital(tmp_path, period, scale):
     assert len(counts) == 20
 
     # Keep rule, including both sides of the threshold
-    decisions = re.findall(r"tdc_cal: range\s+\w+ bit \d trial \d+ count (\d+)\s+(kept|cleared)", log)
+    decisions = re.findall(r"tdc_cal: range\s+(\w+) bit \d trial \d+ count (\d+)\s+(kept|cleared)", log)
     assert len(decisions) == 20
-    for count, decision in decisions:
-        assert (decision == "kept") == (int(count) <= THRESHOLD), (count, decision)
-    assert (str(THRESHOLD), "kept") in decisions
-    assert (str(THRESHOLD + 1), "cleared") in decisions
+    for name, count, decision in decisions:
+        assert (decision == "kept") == (int(count) <= THRESHOLD[name]), (name, count, decision)
+    for name, threshold in THRESHOLD.items():
+        assert (name, str(threshold), "kept") in decisions
+        assert (name, str(threshold + 1), "cleared") in decisions

@@ -177,15 +177,16 @@ def test_parse_controller_refuses(log, coarse):
         parse_controller(log, coarse)
 
 
-@pytest.mark.parametrize("coarse, counts, expected", [(0, 97.01, 17), (1, 91.01, 23)], ids=["fine", "coarse"])
-def test_controller_model(tmp_path, coarse, counts, expected):
-    # A ring that counts exactly 114 at the expected code and 115 one code above
+@pytest.mark.parametrize("coarse, counts, expected, threshold", [(0, 97.01, 14, 111), (1, 91.01, 23, 114)],
+                         ids=["fine", "coarse"])
+def test_controller_model(tmp_path, coarse, counts, expected, threshold):
+    # A ring that counts exactly the range's threshold at the expected code and one more a code above
     window = (32 if coarse else 8) * 10e-9
     periods = {code: window / (counts + code) for code in range(32)}
     code, steps, trials = controller_model(periods, coarse, tmp_path)
     assert (code, steps) == (expected, 5)
-    assert all(kept == (count <= 114) for _, count, kept in trials)
-    assert (expected, 114, True) in trials
+    assert all(kept == (count <= threshold) for _, count, kept in trials)
+    assert (expected, threshold, True) in trials
 
 
 def test_controller_model_refuses_short_sweep(tmp_path):

@@ -75,6 +75,13 @@ amplifiers' outputs are cut by the next reset. The stage bench gives a next-stag
 near zero in the coarse range (tt, schematic, points in doc/stage_transfer.md). The simulation
 options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
+Each block's shortest bench at eight crossings of process, supply, temperature and passives
+(`make crossed`, outside CI, schematic) is tabulated in doc/crossed_corners.md with the rows it
+misses. Calibration ends within one code of the best code at all of them with the fine threshold
+of 111 (it ended five codes off at ss, 1.32 V, -20 C with 114). The coarse ring runs 4.0 %
+faster than its line at ff, 1.32 V, -20 C, and the other misses there are those of the locked
+corners; all stand in signoff/pending under crossed_corners.
+
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
 
@@ -197,8 +204,17 @@ comparators, 8 kit gates and 3 gated cells (63 when each kit gate and cell count
   takes one to two CPU-hours. `make cal` runs the closed loop as a record.
 - d_cosim does not run the logic at the operating point, so a converter run starts at code 0
   and the preloaded code reaches the trim pins a few picoseconds later. The bench clock starts
-  60 ns after the start, once the bias has settled, and the ramp prints the bias levels at its
-  first and last conversion.
+  60 ns after the start, and the ramp prints the bias levels at its first and last conversion.
+  The line bench's bias settles in 55.8 ns at tt fine with one line as its load; under the whole
+  converter it settles several times more slowly, so the first conversions see a moving bias.
+- The controller keeps a trim bit while the count is at most 111, the nominal count, in the
+  fine range, and at most 114 in the coarse range. The plan set 114 in both. Near the top codes
+  the fine ring's period moves only 0.35 to 0.8 % a code, so three counts above nominal span up
+  to five codes (doc/failures.md, Crossed corners). Over the swept ring periods of every corner
+  and crossing, with every count phase, the fine search ends between 0.8 % fast and one step
+  plus 0.1 % slow of the target period, and the coarse search between 3.4 % fast and one step
+  less 2.6 % slow, each within one code of the best code. The largest steps there are 3.0 %
+  (fine) and 5.4 % (coarse).
 - The ramp's 16 intervals run in two transients beside the end cases, because a converter cycle
   costs about 3 CPU-minutes (doc/failures.md).
 
@@ -225,5 +241,6 @@ Then, from the project's root:
 | `make stage-table` | the stage bench at one corner in both ranges, its points into doc/stage_transfer.md | about 100 CPU-minutes, 30 minutes wall on 8 cores |
 | `make cal` | the closed calibration loop on transistors at slow and fast, both ranges | one to two CPU-hours a run |
 | `make ramp-corners` | the ramp at slow and fast, both ranges | about two CPU-hours a run |
+| `make crossed` | each block's shortest bench (line, front, ta_block, ta, hold, trim, cal) at the eight crossings of records/crossed.toml, both ranges, `JOBS` runs side by side, into doc/crossed_corners.md | about 10 CPU-hours, 80 minutes wall on 8 cores |
 
 `CORNER` (default tt) and `COARSE` (default 0) select where the one-corner targets run.

@@ -53,7 +53,15 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
   slower than 40 ps there.
 - The ring runs within 1.5 % of the line at every corner and range, and the trim DAC's delay
   step at the calibrated code is at most 3.7 %.
-- Calibration meets its rows at the slow and fast corners in both ranges on the controller model.
+- Calibration meets its rows at the slow and fast corners in both ranges on the controller model,
+  and ends within one code of the best code at the eight crossings of records/crossed.toml
+  (`make crossed`, doc/crossed_corners.md).
+- At those crossings (ss at 1.32 V, ff at 1.08 V, ss at 85 C, ff at -20 C, each extreme with the
+  other passives, sf and fs) the coarse LSB after trim is met everywhere and the fine LSB
+  wherever the transistors are not slow at 1.08 V (7.47 and 7.59 ps there). The fine range needs
+  code 31, the top of the DAC, at ff with 1.08 V and 85 C and at fs. The coarse ring runs 4.0 %
+  faster than its line at ff, 1.32 V, -20 C. The amplifier, the held edge and the line's memory
+  miss their rows there as at the locked corners.
 - At trim code 16 the time amplifier meets its gain only at the fast corner in the fine range
   (1.977; 1.907 at tt), because at the lower currents its output outlasts its window, and a held
   line restarts up to 0.45 cell away from where it stopped. At the code the trim selects at the

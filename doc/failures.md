@@ -91,6 +91,12 @@ small') in the tdc_stage configuration, which solves without KLU, while the same
 with KLU in the tdc configuration (clean-clone run of commit 7784337). The stage's operating
 point is marginal there and stays open.
 
+The tdc_stage configuration now solves with KLU, as the tdc configuration does. With KLU the ta
+bench's operating point converges at the slow corner in the fine range in that configuration and
+the bench gives a figure (ta_gain -3.8e-5, the amplifier failure listed for ta_gain; `signoff
+sim` of the ta bench with signoff/tdc_stage.toml and KLU, slow, fine, schematic). The coarse
+range was not run there outside CI.
+
 ## Whole-converter runs past their time limit
 
 The first whole sign-off stopped both ramp runs at signoff's default 30 minutes, because a
@@ -1071,6 +1077,18 @@ The front end's clear, set by one sg13g2_dlygate4sd2_1, held RSTB below half the
 0.15 ns at tt in this bench, not the 0.3 ns its comment gave. With the cells' resets added to
 that net, the STOP flip-flop set at the operating point was not cleared at all.
 
+### The front bench had no operating point at the slow corner
+
+`make front` had run at tt only. At the slow corner, and at the crossings of slow transistors
+with fast passives (both ranges) and with 1.32 V (coarse), ngspice found no operating point for
+it (`make crossed` and `signoff sim records/front.toml`, schematic): a singular matrix at an
+internal node of the inner-node clamp of stage 1's cell 7, then failed gmin and source stepping.
+The bench's clock was high at the start, so stage 1's line was out of reset at the operating
+point and its gated nodes floated. The clock now starts low, so the operating point is taken in
+reset, and the run lasts 10.2 ns, since at the slow corner in the coarse range stage 1's edge
+had not reached cell 3 by 6.8 ns. The bench then gives +1.75 cells (fine) and +1.52 cells
+(coarse) at slow, and +1.32 cells at tt fine as before (code 16, schematic).
+
 ## Converter runs and the stage bench
 
 ### The operating point does not hold the preloaded code
@@ -1125,3 +1143,46 @@ tdc_cal.sv line 170 with "This assignment requires an explicit cast". The reset 
 the enumerated state from a conditional (`cal_bypass ? DONE : START`), which Verilator accepts,
 but Icarus wants the conditional cast to the state's type. The Icarus reset test is not built,
 so nothing caught it. It stays open with logic_reset.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench (line, front, ta_block, ta, hold, trim and cal)
+at eight crossings of process, supply, temperature and passives inside the specification's
+ranges (records/crossed.toml), both ranges, and writes doc/crossed_corners.md. These are the
+failures it showed on the circuits of commit 6cee3fe (schematic) and what became of them.
+
+### The fine count threshold ended five codes from the best code
+
+With a bit kept while the count is at most 114 in both ranges, the cal bench's fine search ended
+on code 30 at ss, 1.32 V, -20 C, where the best code of the sweep is 25 (cal_error 5), and on
+code 31 at sf, 1.2 V, 27 C, where it is 28 (cal_error 3). The threshold sat three counts (2.7 %)
+above the nominal 111 to round a step of about 5.4 %, but near the top codes the fine ring's
+period moves only 0.35 to 0.8 % a code, because the fine cell's delay hardly follows its current
+near full drive (review C1), so three counts span up to five codes. A search over the swept
+periods of the three corners and the eight crossings, with every count phase (a script outside
+the repository, for the review of this change), ends within one code of the best code in the
+fine range with 111 only, of the thresholds 106 to 117. The fine threshold is now 111, in the
+controller and in the trim bench's search. The coarse range keeps 114, which ends within one
+code everywhere there. With 111 the cal bench gives cal_error 0 at ss, 1.32 V, -20 C (code 25)
+and 1 at sf (code 29, best 28) (`make crossed`, fine range, schematic with the controller's
+RTL), and 0 at the fast corner (code 2) and the slow corner (code 31) (`signoff sim
+signoff/tdc.toml cal`, fine range).
+
+### The coarse ring runs 4 % faster than its line at ff, 1.32 V, -20 C
+
+The trim bench gives ring_against_line -4.03 % in the coarse range at ff, 1.32 V, -20 C (code 2),
+twice the 2 % budget; with the LSB's 8 % it does not close there. The same crossing gives the
+largest line memory (3.77 %), whose cause, the switch charge that the line does not return, is
+listed with line_memory; the ring's stages were not read on waveforms. Open, listed under
+crossed_corners.
+
+### The time amplifier and the held edge at the crossings
+
+The ta bench misses ta_gain at every crossing except ff with slow passives in the fine range
+(1.97) and ff at -20 C in the coarse range (2.03); its output outlasts the window wherever the
+amplifier's currents are low, as at the locked corners, and with slow transistors at 1.08 V in
+the fine range every output is cut (gain about 0), as in the coarse range at 85 C.
+At ss with fast passives in the coarse range the bench's calibration pulse ends before cell 6 and
+gives no figure, as at the slow corner. The hold bench's spread is 0.26 to 0.57 cell at every
+crossing, against 0.04. Both stay open with ta_gain and hold_spread.
+
