@@ -2,7 +2,7 @@
 
 # Crossed corners
 
-Each block's shortest bench at the crossings of records/crossed.toml, from `make crossed` at commit 6cee3fe (schematic). Each run is one fixed corner, one range and no mismatch. A figure in bold is one that `signoff sim` printed as missing a row of signoff/, named after it; at these corners it holds every row that names the figure, including rows that sign-off holds at one locked corner only (cell_slow, cell_fast, cal_error, hold_spread), and rows of the other range are left out. The benches run with the options and step caps of signoff/tdc.toml; their error against a tight reference is listed under sim_options in signoff/pending.
+Each block's shortest bench at the crossings of records/crossed.toml, from `make crossed` at commit a0a49ca (schematic). Each run is one fixed corner, one range and no mismatch. A figure in bold is one that `signoff sim` printed as missing a row of signoff/, named after it; at these corners it holds every row that names the figure, including rows that sign-off holds at one locked corner only (cell_slow, cell_fast, cal_error, hold_spread), and rows of the other range are left out. The benches run with the options and step caps of signoff/tdc.toml; their error against a tight reference is listed under sim_options in signoff/pending.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
