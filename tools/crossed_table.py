@@ -3,10 +3,11 @@
 build/crossed: each block's shortest bench at the crossings of records/crossed.toml, both ranges,
 with the rows that signoff sim printed as missed."""
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from stage_table import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,13 +21,6 @@ SHOWN = {
     "trim": ["trim_code", "td_ps", "lsb_ps", "ring_against_line_pct"],
     "cal": ["best_code", "cal_code", "cal_code_error", "cal_steps"],
 }
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit("git could not name the commit the runs were made on")
-    return done.stdout.strip()
 
 
 def configuration(name):
