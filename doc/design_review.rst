@@ -481,7 +481,8 @@ as Z1 changed it, given the specification, the changed plan and the swept ring p
      - serious
      - Fine threshold 111, the nominal count; coarse keeps 114
      - ``cal`` in ``make crossed``; ``cal_error`` at slow and fast in CI
-     - Fixed: @Z1@
+     - Fixed: cal_error 0 at ss, 1.32 V, -20 C (code 25) and 1 at sf (code 29, best 28),
+       ``make crossed`` at commit a0a49ca, schematic with the controller's RTL
    * - Z2
      - With 114 the coarse search can end 3.4 % fast (fast_hot_low, code 6, -3.23 %), more than
        half a step and one count

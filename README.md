@@ -24,27 +24,27 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit 9eecaa7 (`.ci/run` with an empty
-HOME, 78 minutes wall on 8 cores, 510 CPU-minutes printed by the benches' runs), schematic,
+All figures below come from the clean-clone CI run of commit 041f05a (`.ci/run` with an empty
+HOME, 68 minutes wall on 8 cores, 428 CPU-minutes printed by the benches' runs), schematic,
 which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table at the end
 is written by `tools/results_table.py` from that run's reports, and the hand table holds figures
-that the same run printed but no row judges. Its circuits are those of commit 451791c, whose CI
-run gave the same figures except the stage bench's, which has changed since.
+that the same run printed but no row judges. Its circuits are those of commit 451791c; since
+then the fine count threshold became 111, which moved the fine trim code at fast from 3 to 2.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
 model of the closed loop.
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
-| trim code | 31 | 31 | 3 | 27 | 9 | 3 |
-| delay step at the code (%) | 0.41 | 0.42 | 2.35 | 3.54 | 3.09 | 3.69 |
-| ring against line (%) | +1.39 | +1.50 | +1.43 | +0.67 | +0.54 | -1.07 |
+| trim code | 31 | 31 | 2 | 27 | 9 | 3 |
+| delay step at the code (%) | 0.41 | 0.42 | 2.64 | 3.54 | 3.09 | 3.69 |
+| ring against line (%) | +1.39 | +1.50 | +1.42 | +0.67 | +0.54 | -1.07 |
 | line Td at codes 0 / 16 / 31 (ps) | 85.4 / 67.7 / 61.0 | 56.6 / 44.1 / 39.5 | 42.2 / 32.4 / 28.9 | 329 / 223 / 140 | 196 / 133 / 88 | 175 / 105 / 65 |
 | bias settling to 0.2 %, worst trim step, one line as the load (ns) | 66.1 | 55.8 | 50.2 | 11.8 | 12.7 | 15.9 |
 | TA gain at code 16 | 0.000 | 1.907 | 1.977 | no figure | 0.781 | 2.065 |
 | TA offset after the head (cells) | -9.38 | +1.06 | +1.46 | no figure | -3.81 | -1.05 |
 | TA static current at code 16 (uA) | 27.2 | 25.3 | 29.6 | no figure | 33.7 | 39.5 |
 | held edge spread (cells) and stage-cycle energy (pJ) | | 0.42, 2.58 | | | 0.45, 2.62 | |
-| calibrated code error (model) | 0 | | 1 | 0 | | 0 |
+| calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
 The settling figures come from the line bench, whose bias drives one line of cells. With the
 whole converter as its load the fine-range bias settles several times more slowly, and these
@@ -91,7 +91,7 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.587 | ps | slow coarse=0 | 4.8032 | 7.587 | missed on the schematic |
+| Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.587 | ps | slow coarse=0 | 4.9031 | 7.587 | missed on the schematic |
 | Coarse-range LSB after trim | at least 18.4, at most 21.6 | 19.729 | ps | tt coarse=1 | 19.729 | 20.122 | met on the schematic |
 | Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
 | Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.21674 |  | tt coarse=0, sigma/mean of 30 samples | 0.21674 | 0.21674 | missed on the schematic |
@@ -102,7 +102,7 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Supply power at 100 MS/s, fine range | at most 2 | 1.9094 | mW | tt coarse=0 | 1.9094 | 1.9094 | met on the schematic |
 | Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
 | Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
-| Calibrated code against the best code of a full sweep | at most 1 | 1 |  | fast coarse=0 | 0 | 1 | met on the schematic |
+| Calibrated code against the best code of a full sweep | at most 1 | 0 |  | slow coarse=0 | 0 | 0 | met on the schematic |
 | Search steps from reset to a held code | at least 5, at most 5 | 5 |  | slow coarse=0 | 5 | 5 | met on the schematic |
 | DNL against a best-fit line, fine range, model with mismatch | at most 0.7 |  | LSB |  |  |  | not measured |
 | INL against a best-fit line, fine range, model with mismatch | at most 1.5 |  | LSB |  |  |  | not measured |
@@ -130,12 +130,12 @@ The supply power row counts VDD and IREF of the transistor circuit. The logic (c
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1144 | 3505 |
-| hold | 153 | 263 |
-| ramp | 6327 | 12241 |
-| stage | 2697 | 5388 |
-| ta | 279 | 4708 |
-| trim | 419 | 2084 |
+| cal | 974 | 3028 |
+| hold | 106 | 181 |
+| ramp | 5387 | 10457 |
+| stage | 2336 | 4628 |
+| ta | 243 | 4152 |
+| trim | 396 | 2019 |
 
 ### tdc_stage
 
@@ -147,7 +147,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 334 | 1160 |
+| ta | 252 | 1214 |
 
 <!-- results end -->
 
@@ -168,7 +168,7 @@ set the inner node on the side that fires next during the reset. Each line's swi
 one enable driver pair (`tdc_enable`). The closing cell (`tdc_close`) has a line front and a
 ring front, each a whole stack with starve devices of its own. In ring mode pass gates hold
 both line-front inverter devices off, so no node of the idle front joins the output and the ring
-runs within 1.5 % of the line at every corner and range (CI run of commit 9eecaa7). A held line
+runs within 1.5 % of the line at every corner and range (CI run of commit 041f05a). A held line
 does not yet continue where it stopped: the switches' channel charge pushes partly switched
 outputs on at the stop and back at the restart, so residue minus stop position spreads over
 about 0.4 cell (`hold` bench, review W4, doc/failures.md).
@@ -231,7 +231,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 78 minutes wall on 8 cores (commit 9eecaa7) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 68 minutes wall on 8 cores (commit 041f05a) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |

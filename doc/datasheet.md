@@ -48,7 +48,7 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
 
 - The coarse LSB after trim is met at the three corners of the configuration (19.7 to 20.1 ps).
   The fine LSB is met at the tt and fast corners as the configuration defines them (1.2 V and
-  27 C, 1.32 V and 85 C: 4.90 and 4.80 ps). It fails at 1.08 V on typical transistors as well
+  27 C, 1.32 V and 85 C: 4.90 and 4.92 ps). It fails at 1.08 V on typical transistors as well
   as on slow ones (7.59 ps at the slow corner), because code 31 still leaves the fine cell
   slower than 40 ps there.
 - The ring runs within 1.5 % of the line at every corner and range, and the trim DAC's delay
@@ -64,7 +64,7 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
   miss their rows there as at the locked corners.
 - At trim code 16 the time amplifier meets its gain only at the fast corner in the fine range
   (1.977; 1.907 at tt), because at the lower currents its output outlasts its window, and a held
-  line restarts up to 0.45 cell away from where it stopped. At the code the trim selects at the
-  fast corner in the fine range (code 3) the amplifier's currents are lower, its output outlasts
-  the next window, and the converter returns stage 1's digits only. The converter therefore
+  line restarts up to 0.45 cell away from where it stopped. At code 3 at the fast corner in the
+  fine range the amplifier's currents are lower, its output outlasts the next window, and the
+  converter returns stage 1's digits only (run outside CI); the trim now selects code 2 there. The converter therefore
   does not yet convert: the figures of the ramp are in the README.
