@@ -5,7 +5,8 @@ module tdc_cal #(
   parameter int WINDOW_COARSE    = 32,
   // A bit is kept while the count is at most the threshold. Fine: the nominal 111, since the
   // fine steps near the top codes are under 1 %, where three counts more span up to five codes.
-  // Coarse: 111 plus half a low-code step, since its steps are 2 to 3.2 % where it lands.
+  // Coarse: 111 plus half a low-code step (114), which ends within one code of the best code
+  // at every corner and crossing swept, with steps of 1.9 to 5.4 % where it lands.
   parameter int THRESHOLD_FINE   = 111,
   parameter int THRESHOLD_COARSE = 114
 ) (
