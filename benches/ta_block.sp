@@ -42,7 +42,7 @@ xta vdda 0 vbt vbn vbp resen fired out tdc_ta
 xload outl out vdd vdd 0 sg13g2_and2_1
 
 .control
-save half step out resen fired xta.cap xta.capr xta.t xta.von xta.vp xta.pg xta.d1 xta.d3 vdda#branch
+save half step out resen fired xta.tripr xta.cap xta.capr xta.t xta.von xta.vp xta.pg xta.d1 xta.d3 vdda#branch
 tran 2p 90n 0 10p
 let half = v(half)[0]
 let step = v(step)[0]*1e-9
@@ -54,6 +54,9 @@ meas tran w5 trig v(out) val=half rise=1 td=50n targ v(out) val=half fall=1 td=5
 meas tran w6 trig v(out) val=half rise=1 td=60n targ v(out) val=half fall=1 td=60n
 meas tran w7 trig v(out) val=half rise=1 td=70n targ v(out) val=half fall=1 td=70n
 meas tran w8 trig v(out) val=half rise=1 td=80n targ v(out) val=half fall=1 td=80n
+* The replica's trip after RESEN in the 4.5 Td window: the time the comparator and the precharge
+* release take before the output starts, which the window must also hold.
+meas tran ta_trip trig v(resen) val=half rise=1 td=20n targ v(xta.tripr) val=half rise=1 td=20n
 meas tran tda trig v(xta.d1) val=half fall=1 td=85n targ v(xta.d3) val=half fall=1 td=85n
 let tdm = tda/2
 meas tran ta_static_ua avg vdda#branch from=9n to=10n
@@ -107,7 +110,8 @@ let sxy = sxy + x*w8
 let ta_gain = (8*sxy - sx*sy)/(8*sxx - sx*sx)
 let ta_k_cells = (sy - ta_gain*sx)/8/tdm
 let td_ps = tdm*1e12
-print ta_gain ta_k_cells td_ps ta_static_ua
+let ta_trip_ns = ta_trip*1e9
+print ta_gain ta_k_cells td_ps ta_static_ua ta_trip_ns
 let out_td_1 = w1/tdm
 let out_td_2 = w2/tdm
 let out_td_3 = w3/tdm

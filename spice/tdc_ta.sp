@@ -58,9 +58,9 @@ XKR CAPR TRIPR VP VSS sg13_lv_nmos w=0.3u l=0.13u         ; replica, as the main
 * Each comparator takes its load current from a diode of its own, so neither the charge switches'
 * edges nor the replica's trip move the bias of a comparator that is still running.
 XFPM PCM VBT VSS VSS sg13_lv_nmos w=1u l=1u                ; one VBT unit, for a fast trip
-XPPM PCM PCM VDD VDD sg13_lv_pmos w=8u l=1u ng=2           ; one PMOS unit
+XPPM PCM PCM VDD VDD sg13_lv_pmos w=1u l=0.13u           ; one unit, the shape of the comparator's load
 XFPR PCR VBT VSS VSS sg13_lv_nmos w=1u l=1u                ; replica, as the main
-XPPR PCR PCR VDD VDD sg13_lv_pmos w=8u l=1u ng=2           ; replica, as the main
+XPPR PCR PCR VDD VDD sg13_lv_pmos w=1u l=0.13u           ; replica, as the main
 
 * PRECHARGE LEVEL
 * VP is the comparators' input device at twice their current, so it sits a fixed step above
@@ -70,8 +70,8 @@ XVPD VP VP VSS VSS sg13_lv_nmos w=0.3u l=0.5u              ; narrower than the c
 XCVP VP VSS cap_cmim w=6u l=6u                             ; about 60 fF against the returned charge
 
 * COMPARATORS
-XCM VDD VSS CAP PCM RESENB TRIPM TRIPBM tdc_comp            ; main
-XCR2 VDD VSS CAPR PCR RESENB TRIPR TRIPBR tdc_comp          ; replica, identical
+XCM VDD VSS CAP PCM RESENB RB TRIPM TRIPBM tdc_comp         ; main
+XCR2 VDD VSS CAPR PCR RESENB RB TRIPR TRIPBR tdc_comp       ; replica, identical
 XOUT OUT TRIPBR TRIPM VDD VSS sg13g2_nor2_1                ; replica tripped, main not yet
 
 * CHARGE WINDOW

@@ -14,12 +14,12 @@ XRB RSTB RST VDD VSS sg13g2_inv_4                    ; drives the high-rest rese
 XW WIN PH PHD VDD VSS sg13g2_and2_1                  ; one gate load
 
 * RESUME, T_DEC AFTER THE PHASE FALLS
-* The next stage's reset ends two delay gates after this phase falls, and its window must be
-* open before this stage's amplifier starts its output, so t_dec takes one more gate.
+* t_dec is one long delay gate, as the reset pulse is, and the and2 and or2 after it, so it
+* exceeds the reset pulse by those two gates at every corner. The decision flip-flops hold their
+* bits about 0.3 ns after the phase falls (slow), well inside it. Every gate here comes out of
+* the time left for the amplifier's output before the next window closes.
 XPB PHB PH VDD VSS sg13g2_inv_1                      ; one delay gate and one and2
-XD2 PHB1 PHB VDD VSS sg13g2_dlygate4sd3_1            ; t_dec, first long gate
-XD3 PHB2 PHB1 VDD VSS sg13g2_dlygate4sd3_1           ; t_dec, second long gate
-XD4 PHBD PHB2 VDD VSS sg13g2_dlygate4sd1_1           ; t_dec, trim
+XD2 PHBD PHB VDD VSS sg13g2_dlygate4sd3_1            ; t_dec, the reset pulse's gate
 XRS RESUMEX PHB PHBD VDD VSS sg13g2_and2_1           ; one gate load
 XRR RESUME RESUMEX RING VDD VSS sg13g2_or2_1 ; a ring runs continuously
 .ends tdc_timing
