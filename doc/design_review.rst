@@ -56,8 +56,9 @@ as Z1 changed it, given the specification, the changed plan and the swept ring p
      - serious
      - Input held at the launch level, selected tap gated by RESUME, t_dec past the next reset
      - ``ramp`` bench ``end_errors`` (own row ``end_cases``)
-     - Built. t_dec is now two long delay gates and one short one (about 1 ns at tt) so that the
-       next stage's window is open first; the row is open while the amplifier is
+     - Built. t_dec is one long delay gate with an and2 and an or2 (0.44 ns at fast, 0.75 ns at
+       slow); the amplifier's output starts 1.9 to 3.5 ns after the close, after the next window
+       opens. end_cases still misses at tt (3 fine, 5 coarse, CI run of commit 7755da2). Open
    * - R6
      - Decision bits captured on the edge that clears them
      - serious
@@ -141,7 +142,8 @@ as Z1 changed it, given the specification, the changed plan and the swept ring p
      - serious
      - Take the next reset from the window-close edge through a buffer and shorten t_dec
      - Stage-pair timing at slow, coarse, 4.5 Td
-     - Open (slow corner not run in CI)
+     - t_dec shortened to one long delay gate and the comparators' trip to 0.9 to 1.7 ns after
+       RESEN (commit 7755da2); at slow coarse the ta bench still gives no figure. Open
    * - C4
      - The whole converter at every corner costs about 180 CPU-minutes, so CI runs tt only
      - serious
@@ -328,7 +330,8 @@ as Z1 changed it, given the specification, the changed plan and the swept ring p
        the next window closes
      - Comparators now sense against a shared reference on VTH with no bias from the amplifier,
        so their delay is the same in both ranges (424 ps at tt, block bench). The capacitor is
-       not switched with RANGE. Open, listed (the coarse gain misses at tt)
+       not switched with RANGE. With the faster comparator of commit 7755da2 the coarse gain is
+       2.019 at tt and 2.053 at fast (CI). Open, listed
    * - A4
      - One NMOS and one PMOS pair set the gain, and 16/2 um units give 1.44 % gain sigma
      - serious
@@ -418,7 +421,9 @@ as Z1 changed it, given the specification, the changed plan and the swept ring p
      - CI run of commit 451791c (code 16, schematic): gain 1.977 at fast fine (met), 1.907 at
        tt fine, 0.78 at tt coarse, 0.000 at slow fine, where every output outlasts its window;
        25 uA static at tt fine (met); 63 devices against 60; VP 1.29 % off 10 ns after a trim
-       step. Open, listed
+       step. CI run of commit 7755da2 (faster comparator, t_dec one gate): 1.924 tt fine, 2.019
+       tt coarse (met), 1.860 fast fine, 2.053 fast coarse, 1.948 slow fine; 28.8 uA; VP 1.33 %.
+       Open, listed
    * - W8
      - A newcomer cannot start or trust the results
      - minor

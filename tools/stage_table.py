@@ -21,7 +21,7 @@ def main(folders):
     text = ["<!-- written by tools/stage_table.py from the stage bench's runs; do not edit by hand -->", "",
             "# Stage transfer", "",
             "Position x of stage 1's edge when its window closes, its decision bits, and the next stage's "
-            "position when its own window closes, in cells, from `signoff sim signoff/tdc.toml stage` "
+            "position when its own window closes, in cells, from the stage bench of signoff/tdc.toml "
             f"(schematic, trim code 16) at commit {commit()}. "
             "The ideal next position is 2 (p - x) with p = 4, 6 or 8 chosen by the bits.", ""]
     for path in runs:

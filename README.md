@@ -24,25 +24,26 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit 041f05a (`.ci/run` with an empty
-HOME, 68 minutes wall on 8 cores, 428 CPU-minutes printed by the benches' runs), schematic,
-which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table at the end
+All figures below come from the clean-clone CI run of commit 7755da2 (`.ci/run` with an empty
+HOME, 78 minutes wall on 8 cores, 486 CPU-minutes printed by the benches' runs; a few
+single-thread simulations of other work shared the machine for about a quarter of it),
+schematic, which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table at the end
 is written by `tools/results_table.py` from that run's reports, and the hand table holds figures
-that the same run printed but no row judges. Its circuits are those of commit 451791c; since
-then the fine count threshold became 111, which moved the fine trim code at fast from 3 to 2.
+that the same run printed but no row judges.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
 model of the closed loop.
 
 | Figure | slow fine | tt fine | fast fine | slow coarse | tt coarse | fast coarse |
 |---|---|---|---|---|---|---|
 | trim code | 31 | 31 | 2 | 27 | 9 | 3 |
-| delay step at the code (%) | 0.41 | 0.42 | 2.64 | 3.54 | 3.09 | 3.69 |
-| ring against line (%) | +1.39 | +1.50 | +1.42 | +0.67 | +0.54 | -1.07 |
+| delay step at the code (%) | 0.41 | 0.42 | 2.62 | 3.53 | 3.10 | 3.69 |
+| ring against line (%) | +1.39 | +1.50 | +1.42 | +0.67 | +0.54 | -1.08 |
 | line Td at codes 0 / 16 / 31 (ps) | 85.4 / 67.7 / 61.0 | 56.6 / 44.1 / 39.5 | 42.2 / 32.4 / 28.9 | 329 / 223 / 140 | 196 / 133 / 88 | 175 / 105 / 65 |
 | bias settling to 0.2 %, worst trim step, one line as the load (ns) | 66.1 | 55.8 | 50.2 | 11.8 | 12.7 | 15.9 |
-| TA gain at code 16 | 0.000 | 1.907 | 1.977 | no figure | 0.781 | 2.065 |
-| TA offset after the head (cells) | -9.38 | +1.06 | +1.46 | no figure | -3.81 | -1.05 |
-| TA static current at code 16 (uA) | 27.2 | 25.3 | 29.6 | no figure | 33.7 | 39.5 |
+| TA gain at code 16 | 1.948 | 1.924 | 1.860 | no figure | 2.019 | 2.053 |
+| TA offset after the head (cells) | +3.05 | +1.89 | +0.63 | no figure | -0.61 | -1.40 |
+| TA output end after the phase falls, largest residue (ns, of 5) | 4.81 | 3.29 | 2.46 | no figure | 4.73 | 3.55 |
+| TA static current at code 16 (uA) | 22.7 | 28.8 | 34.7 | no figure | 37.7 | 45.4 |
 | held edge spread (cells) and stage-cycle energy (pJ) | | 0.42, 2.58 | | | 0.45, 2.62 | |
 | calibrated code error (model) | 0 | | 0 | 0 | | 0 |
 
@@ -51,8 +52,13 @@ whole converter as its load the fine-range bias settles several times more slowl
 figures are not the converter's wait after a code change.
 
 The TA has no figure at slow coarse because the ta bench's calibration pulse ended before cell
-6 at code 16 there. At slow fine every amplifier output outlasted its window, so its gain reads
-zero. The TA holds 63 devices with its comparators, kit gates and cells.
+6 at code 16 there. Every output now ends before the next window closes at the other corners,
+since the comparators trip sooner and t_dec is one delay gate (doc/failures.md, The amplifier's
+output against the next window). In the fine range the stage's gain reads 1.86 to 1.95 while
+the amplifier alone gives 2.01 to 2.02 on its block bench; the cause is not found yet. Over 30
+fixed-seed samples at tt fine, some amplifiers give no output at all, because their comparators'
+short load mirrors mismatch by more than the precharge step. The TA holds 63 devices with its
+comparators, kit gates and cells.
 
 The whole converter at tt (ramp bench, 16 intervals from 10 % to 90 % of full scale, every
 sample with VALID high, the clock started 60 ns after the preloaded code reached the pins):
@@ -60,19 +66,20 @@ sample with VALID high, the clock started 60 ns after the preloaded code reached
 | Figure | tt fine | tt coarse |
 |---|---|---|
 | trim code | 31 | 9 |
-| codes | 17 19 24 29 33 37 37 41 45 48 50 52 57 63 63 63 | 23 23 23 23 23 39 39 39 39 55 55 55 55 55 55 55 |
-| code gain, offset (LSB) | 0.938, +12.3 | 0.813, +15.0 |
-| largest distance from the line (LSB), falling steps | 3.40, 0 | 9.84, 0 |
-| end cases (0, 63, 63, 0, 0 expected) | 9 63 63 1 0 | 23 55 55 23 23 |
-| supply power, VDD and IREF of the transistor circuit, logic not counted (mW) | 1.91 | 1.61 |
-| VBN, VBP, VBT at the first and last conversion (V) | 0.822/0.822, 0.419/0.414, 0.468/0.467 | 0.454/0.451, 0.756/0.760, 0.390/0.390 |
+| codes | 17 19 24 29 33 37 37 41 45 47 49 51 57 62 63 63 | 11 11 11 11 19 27 27 26 30 43 43 43 43 47 51 59 |
+| code gain, offset (LSB) | 0.927, +12.5 | 0.958, +0.7 |
+| largest distance from the line (LSB), falling steps | 2.86, 0 | 6.72, 1 |
+| end cases (0, 63, 63, 0, 0 expected) | 9 63 63 1 1 | 11 59 59 11 10 |
+| supply power, VDD and IREF of the transistor circuit, logic not counted (mW) | 1.87 | 1.64 |
+| VBN, VBP, VBT at the first and last conversion (V) | 0.822/0.822, 0.419/0.414, 0.466/0.466 | 0.450/0.443, 0.763/0.771, 0.388/0.391 |
 
 The fine codes rise monotonically but sit about 12 LSB high; their cause is not read on the
 converter's waveforms yet (the front end gives +1.32 cells against stage 1's head at tt fine,
-about 10 LSB at the output, on its own deck, `make front`). The coarse codes take only the values that stage 1 decides, because the
-amplifiers' outputs are cut by the next reset. The stage bench gives a next-stage offset of
--0.51 cell and slopes of -2.54, -1.61 and -2.26 in the fine range, and -4.10 cells with slopes
-near zero in the coarse range (tt, schematic, points in doc/stage_transfer.md). The simulation
+about 10 LSB at the output, on its own deck, `make front`). The coarse codes now follow the
+interval from 11 to 59, with flat runs and one falling step, where before this run they took
+only the values that stage 1 decides. The stage bench gives a next-stage offset of +0.52 cell
+and slopes of -2.47, -1.55 and -2.34 in the fine range, and -0.56 cell with slopes of -2.61,
+-1.93 and -3.18 in the coarse range (tt, schematic, points in doc/stage_transfer.md). The simulation
 options' interval error against trap at reltol 1e-5 is in doc/accuracy.md.
 
 Each block's shortest bench at eight crossings of process, supply, temperature and passives
@@ -80,7 +87,8 @@ Each block's shortest bench at eight crossings of process, supply, temperature a
 misses. Calibration ends within one code of the best code at all of them with the fine threshold
 of 111 (it ended five codes off at ss, 1.32 V, -20 C with 114). The coarse ring runs 4.0 %
 faster than its line at ff, 1.32 V, -20 C, and the other misses there are those of the locked
-corners; all stand in signoff/pending under crossed_corners.
+corners; all stand in signoff/pending under crossed_corners. The table's amplifier figures are
+those of the earlier comparator and t_dec; the crossings were not rerun after that change.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->
@@ -92,14 +100,14 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Fine-range LSB after trim, extracted stage | at least 4.6, at most 5.4 | 7.587 | ps | slow coarse=0 | 4.9031 | 7.587 | missed on the schematic |
-| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 19.729 | ps | tt coarse=1 | 19.729 | 20.122 | met on the schematic |
+| Coarse-range LSB after trim | at least 18.4, at most 21.6 | 19.729 | ps | tt coarse=1 | 19.729 | 20.125 | met on the schematic |
 | Time-amplifier gain, untrimmed, both ranges | at least 1.96, at most 2.04 |  |  |  |  |  | not measured |
-| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.21674 |  | tt coarse=0, sigma/mean of 30 samples | 0.21674 | 0.21674 | missed on the schematic |
-| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.81342 |  | tt coarse=1 | 0.81342 | 0.93836 | missed on the schematic |
+| Time-amplifier gain mismatch, sigma over mean | at most 0.01 | 0.23559 |  | tt coarse=0, sigma/mean of 30 samples | 0.23559 | 0.23559 | missed on the schematic |
+| Code gain on the 16-step ramp, typical corner | at least 0.92, at most 1.08 | 0.92716 |  | tt coarse=0 | 0.92716 | 0.95818 | met on the schematic |
 | Code gain on the 16-step ramp, every corner | at least 0.92, at most 1.08 |  |  |  |  |  | not measured |
 | Largest distance of a ramp code from the best-fit line | at most 1 |  | LSB |  |  |  | not measured |
 | Ramp steps whose code falls | at most 0 |  |  |  |  |  | not measured |
-| Supply power at 100 MS/s, fine range | at most 2 | 1.9094 | mW | tt coarse=0 | 1.9094 | 1.9094 | met on the schematic |
+| Supply power at 100 MS/s, fine range | at most 2 | 1.8735 | mW | tt coarse=0 | 1.8735 | 1.8735 | met on the schematic |
 | Largest ramp distance from the best-fit line at 200 MS/s | at most 1 |  | LSB |  |  |  | not measured (stretch) |
 | Largest code difference between the model and the transistors on the ramp | at most 1 |  | LSB |  |  |  | not measured |
 | Calibrated code against the best code of a full sweep | at most 1 | 0 |  | slow coarse=0 | 0 | 0 | met on the schematic |
@@ -112,16 +120,16 @@ From `signoff run signoff/tdc.toml` (schematic unless a status says otherwise).
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 1.4958 | % | tt coarse=0 | -1.0681 | 1.4958 | met on the schematic |
+| Ring half period over 9 against the line's cell delay (R2) | at least -2, at most 2 | 1.4958 | % | tt coarse=0 | -1.082 | 1.4958 | met on the schematic |
 | Line cell delay against the time since enable, 0.3 to 5 ns (T9) | at most 1 | 2.8578 | % | fast coarse=1 | 0.005576 | 2.8578 | missed on the schematic |
 | TA offset after the head, in cells (R3) | at least -0.5, at most 0.5 |  |  |  |  |  | not measured |
 | TA offset across residues from 0 to 4.5 Td, in cells (R3) | at most 0.1 |  |  |  |  |  | not measured |
 | Largest TA output distance from its line over residues 0 to 4.5 Td, in cells (R4) | at most 0.09 |  |  |  |  |  | not measured |
 | Ramp end cases that miss 0, 63, 63, 0, 0 (R5) | at most 0 |  |  |  |  |  | not measured |
-| Position at which the stage's tap-3 decision changes, in cells | at least 2.5, at most 3.5 | 2.1654 |  | tt coarse=1 | 2.1654 | 2.491 | missed on the schematic |
-| Position at which the stage's tap-5 decision changes, in cells | at least 4.5, at most 5.5 | 4.1663 |  | tt coarse=1 | 4.1663 | 4.4947 | missed on the schematic |
-| Mean offset of the next stage's position against the ideal 1.5-bit transfer, in cells | at least -0.25, at most 0.25 | -4.0989 |  | tt coarse=1 | -4.0989 | -0.51294 | missed on the schematic |
-| Largest deviation of the next stage's position from the offset ideal transfer, in cells | at most 0.15 | 2.8422 |  | tt coarse=1 | 1.1166 | 2.8422 | missed on the schematic |
+| Position at which the stage's tap-3 decision changes, in cells | at least 2.5, at most 3.5 | 2.1632 |  | tt coarse=1 | 2.1632 | 2.485 | missed on the schematic |
+| Position at which the stage's tap-5 decision changes, in cells | at least 4.5, at most 5.5 | 4.1622 |  | tt coarse=1 | 4.1622 | 4.4861 | missed on the schematic |
+| Mean offset of the next stage's position against the ideal 1.5-bit transfer, in cells | at least -0.25, at most 0.25 | -0.56159 |  | tt coarse=1 | -0.56159 | 0.52411 | missed on the schematic |
+| Largest deviation of the next stage's position from the offset ideal transfer, in cells | at most 0.15 | 3.8953 |  | tt coarse=1 | 1.0791 | 3.8953 | missed on the schematic |
 | Spread of residue minus stop position of a held and restarted line, 17 stops over two cells | at most 0.04 | 0.44517 |  | tt coarse=1 | 0.42185 | 0.44517 | missed on the schematic |
 | Fine cell delay at trim code 31, slow corner, line of ten loaded cells (R1) | at most 36 | 61.038 | ps | slow coarse=0 | 61.038 | 61.038 | missed on the schematic |
 | Fine cell delay at trim code 0, fast corner, line of ten loaded cells (R1) | at least 48 | 42.217 | ps | fast coarse=0 | 42.217 | 42.217 | missed on the schematic |
@@ -130,12 +138,12 @@ The supply power row counts VDD and IREF of the transistor circuit. The logic (c
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 974 | 3028 |
-| hold | 106 | 181 |
-| ramp | 5387 | 10457 |
-| stage | 2336 | 4628 |
-| ta | 243 | 4152 |
-| trim | 396 | 2019 |
+| cal | 1169 | 3542 |
+| hold | 159 | 268 |
+| ramp | 6041 | 11959 |
+| stage | 2770 | 5497 |
+| ta | 261 | 4508 |
+| trim | 420 | 2152 |
 
 ### tdc_stage
 
@@ -147,7 +155,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 252 | 1214 |
+| ta | 263 | 1264 |
 
 <!-- results end -->
 
@@ -168,7 +176,7 @@ set the inner node on the side that fires next during the reset. Each line's swi
 one enable driver pair (`tdc_enable`). The closing cell (`tdc_close`) has a line front and a
 ring front, each a whole stack with starve devices of its own. In ring mode pass gates hold
 both line-front inverter devices off, so no node of the idle front joins the output and the ring
-runs within 1.5 % of the line at every corner and range (CI run of commit 041f05a). A held line
+runs within 1.5 % of the line at every corner and range (CI run of commit 7755da2). A held line
 does not yet continue where it stopped: the switches' channel charge pushes partly switched
 outputs on at the stop and back at the restart, so residue minus stop position spreads over
 about 0.4 cell (`hold` bench, review W4, doc/failures.md).
@@ -180,12 +188,14 @@ fine.
 
 The time amplifier (`tdc_ta`, `tdc_comp`) takes every current from VBT, a self-cascoded mirror
 of the trimmed sum divided by eight in both ranges, because its mirrors run all the time and set
-most of its supply current (about 42 uA at tt, fine, code 16, from the ta bench's transient). Its
+most of its supply current (about 29 uA at tt, fine, code 16, from the ta bench's transient). Its
 main and replica capacitors rest on a precharge level until RESEN. The main one takes two charge
 units from the reset until a window that closes three always-enabled cells after the selected
 tap fires, and from the reset each capacitor is discharged by one sink unit until its own
 comparator trips. The output runs from the replica's trip to the main one's, which is twice the
-window, so both comparator delays cancel. Each comparator has a load diode of its own. A tripped
+window, so both comparator delays cancel. Each comparator has a load diode of its own, and its
+output node is precharged in the reset and pulled down at the trip with no PMOS against it, so
+it trips 0.9 to 1.7 ns after RESEN (block bench) where it took 1.8 to 3.3 ns. A tripped
 capacitor is returned to the precharge level and held until the next conversion, so the stage
 has one operating point. The amplifier holds 40 devices of its own, 12 transistors in its two
 comparators, 8 kit gates and 3 gated cells (63 when each kit gate and cell counts as one).
@@ -198,7 +208,8 @@ comparators, 8 kit gates and 3 gated cells (63 when each kit gate and cell count
 - A gated cell's enable switch sits between the inverter and the starve device, so the starve
   gates stay on VBN and VBP and no gating charge is drawn from the bias.
 - The reset pulse starts one delay gate after the phase rises, so START is accepted from
-  1.5 ns after CLK rises, and t_dec is about 1 ns so the next stage's window is open first.
+  1.5 ns after CLK rises. t_dec is one delay gate of the reset pulse's kind with an and2 and an
+  or2, 0.44 ns at fast and 0.75 ns at slow against the plan's 0.4 ns.
 - CI judges calibration with the controller's RTL in Verilator against the ring periods swept on
   transistors at the corner, a model of the closed loop, because the closed loop on transistors
   takes one to two CPU-hours. `make cal` runs the closed loop as a record.
@@ -231,7 +242,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 68 minutes wall on 8 cores (commit 041f05a) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 78 minutes wall on 8 cores (commit 7755da2) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |

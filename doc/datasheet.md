@@ -60,11 +60,16 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
   other passives, sf and fs) the coarse LSB after trim is met everywhere and the fine LSB
   wherever the transistors are not slow at 1.08 V (7.47 and 7.59 ps there). The fine range needs
   code 31, the top of the DAC, at ff with 1.08 V and 85 C and at fs. The coarse ring runs 4.0 %
-  faster than its line at ff, 1.32 V, -20 C. The amplifier, the held edge and the line's memory
-  miss their rows there as at the locked corners.
-- At trim code 16 the time amplifier meets its gain only at the fast corner in the fine range
-  (1.977; 1.907 at tt), because at the lower currents its output outlasts its window, and a held
-  line restarts up to 0.45 cell away from where it stopped. At code 3 at the fast corner in the
-  fine range the amplifier's currents are lower, its output outlasts the next window, and the
-  converter returns stage 1's digits only (run outside CI); the trim now selects code 2 there. The converter therefore
-  does not yet convert: the figures of the ramp are in the README.
+  faster than its line at ff, 1.32 V, -20 C. The amplifier (before its comparator and t_dec
+  changed; not rerun since), the held edge and the line's memory miss their rows there as at the
+  locked corners.
+- At trim code 16 every time-amplifier output now ends before the next window closes wherever
+  the ta bench gives a figure (not at slow coarse), and the
+  amplifier meets its gain at tt in the coarse range (2.019); it reads 1.86 to 1.95 in the fine
+  range and 2.053 at fast coarse, and its gain mismatch is far over its row (23.6 % sigma over
+  mean at tt fine). A held line restarts up to 0.45 cell away from where it stopped.
+- The whole converter at tt meets its code gain in both ranges (0.927 fine, 0.958 coarse), but
+  its codes are neither linear (2.86 and 6.72 LSB from the line) nor right at the end cases, and
+  the coarse ramp has one falling step. At the fast corner in the fine range the converter
+  returned stage 1's digits only with the earlier amplifier (code 3, run outside CI); it was not
+  rerun with the present one. The figures of the ramp are in the README.

@@ -906,8 +906,108 @@ halved. The clean-clone CI run of commit 451791c, on the segmented DAC and the r
 cell, gave 1.907 at tt fine, 0.781 at tt coarse, 1.977 at fast fine and 2.065 at fast coarse,
 with 25 to 40 uA a TA. The slower comparators make the outputs outlast their windows at more
 corners, which the stage bench shows as next positions that do not follow the input. The
-amplifier's timing must scale with the unit, or its comparators must trip faster; neither is
-built yet.
+amplifier's timing must scale with the unit, or its comparators must trip faster; the
+comparators now trip faster (The amplifier's output against the next window, below).
+
+### The amplifier's output against the next window
+
+The output must end before the next stage's window closes, when this stage's phase rises again,
+5 ns after it fell. At slow fine, tt coarse and at most crossings it did not. The ta bench's
+stage at slow, fine, code 16, was rerun in a plain copy of the bench's deck with the timing and
+amplifier nodes saved (schematic, commit b5f05dc). After the phase fell at 5.13 ns:
+
+| Event | After the phase fell (ns) |
+|---|---|
+| RESUME (t_dec: an inverter, two long and one short delay gate, an and2) | 1.37 |
+| RESEN (enable drivers, then the select replica) | 2.31 |
+| precharge released (RB) | 2.64 |
+| replica comparator trips | 5.68 |
+| the next phase rises | 5.01 |
+
+The replica capacitor crossed the comparator's threshold within 0.1 ns of the release, so the
+3.0 ns was the comparator's own delay. Its load, one unit of 1.6 uA, lifted BELOW at a steady
+0.27 V/ns, and the output inverter, a strong NMOS against a weak 0.15/1 um PMOS whose gate was
+also on BELOW, fell only when BELOW reached 0.65 to 0.8 V. BELOW carried about 6 fF: the drain of
+the 8/1 um load, the reset device and the gates of both output devices. At tt coarse the same
+chain took 1.8 ns, and t_dec 1.0 ns.
+
+Attempts on the comparator, first on a shortened copy of the block bench outside the repository
+(three residues, code 16, schematic), timing the replica's trip from the precharge release:
+
+| Attempt | Trip (ns): tt fine, tt coarse, slow fine | What it showed |
+|---|---|---|
+| as built | 2.39, 1.90, 2.95 | |
+| load and its diode 2/0.25 um, reset 0.3 um, pull-down 0.5 um | 1.82, 1.45, 2.06 | less BELOW capacitance; K up 0.4 to 3.3 cells |
+| pull-down 2 um | 1.95, 1.55, 2.30 | its gate adds to BELOW more than its drive saves |
+| three units in the comparator, input 3/0.5 um, load switched off in the reset | 2.49, 2.02, 2.76 | more capacitance on BELOW and on the capacitor |
+| output node precharged in the reset, no PMOS gate on BELOW | 1.40, 1.12, 1.65 | the NMOS pulls down unopposed |
+| and the load and its diode 1/0.13 um (kept) | 1.11, 0.90, 1.40 | gains 2.00 to 2.03 on the same deck |
+
+A weak keeper on the precharged node (0.15/1 um, gate on TRIP) was tried on the ta bench against
+leakage at 85 C: gain 1.821 at fast fine and 1.887 at tt fine, against 1.860 and 1.924 without.
+It was not kept. The precharged node floats only from the release to the trip, at most 4 ns.
+
+t_dec was shortened to one long delay gate, the reset pulse's own, with the and2 and the or2
+after it. On the ta bench's stage (commit 7755da2, schematic), RESUME now follows the phase's
+fall by 0.44 ns at fast and 0.75 ns at slow, against reset pulses of 0.30 and 0.44 ns, so t_dec
+exceeds the reset pulse by 0.14 and 0.31 ns. The decision bits settle 0.14 and 0.32 ns after the
+fall. The output starts 1.9 ns (fast) and 3.5 ns (slow) after the fall, after the next window
+opens at 0.69 and 1.08 ns. At slow fine the output of a 4.5 Td residue now ends 4.68 ns after
+the fall, 0.33 ns before the next phase rises.
+
+The block bench (`make ta-block`, eight residues, code 16, schematic) before and after, with the
+replica's trip timed from RESEN:
+
+| Corner, range | Gain before | Gain after | K before (cells) | K after | Trip before (ns) | Trip after |
+|---|---|---|---|---|---|---|
+| tt, fine | 2.052 | 2.013 | 7.66 | 8.16 | 2.60 | 1.32 |
+| tt, coarse | 2.013 | 2.027 | 5.88 | 5.75 | 2.10 | 1.11 |
+| slow, fine | 2.109 | 2.014 | 7.78 | 9.23 | 3.27 | 1.73 |
+| slow, coarse | 8.501 | 1.954 | -16.9 | 6.14 | 2.62 | 1.43 |
+| fast, fine | 2.140 | 2.016 | 8.11 | 7.16 | 2.20 | 1.04 |
+| fast, coarse | 2.054 | 2.078 | 5.70 | 5.05 | 1.77 | 0.88 |
+
+"Before" is commit b5f05dc, "after" commit 7755da2. The ta bench in the stage (clean-clone CI run of commit 7755da2, code 16,
+schematic), with the CI run of commit 041f05a before it:
+
+| Corner, range | ta_gain | before | offset after the head (cells) | spread (cells) | deviation (cells) | output end after the phase falls (ns, of 5) |
+|---|---|---|---|---|---|---|
+| tt, fine | 1.924 | 1.907 | +1.89 | 0.53 | 0.227 | 3.29 |
+| tt, coarse | 2.019 | 0.781 | -0.61 | 0.19 | 0.087 | 4.73 |
+| slow, fine | 1.948 | 0.000 | +3.05 | 0.80 | 0.415 | 4.81 |
+| slow, coarse | no figure | no figure | | | | |
+| fast, fine | 1.860 | 1.977 | +0.63 | 0.75 | 0.223 | 2.46 |
+| fast, coarse | 2.053 | 2.065 | -1.40 | 0.30 | 0.089 | 3.55 |
+
+At slow coarse the bench's calibration pulse still ends before cell 6 at code 16. Against the
+block's 2.01 to 2.02, the stage's fine-range gain reads 1.86 to 1.95; the cause of that gap,
+which the earlier amplifier also showed (1.907 at tt fine against 2.05 on the block), is not
+found yet. At fast fine the gain fell from 1.977, inside its row, to 1.860. K now runs from 7.2 cells (fast) to 9.2 (slow) in the fine range
+against the six-cell head; it was 7.7 to 8.1.
+
+With every output inside its window, the whole converter at tt (same CI run) meets
+function_typical in both ranges: code gain 0.927 (fine) and 0.958 (coarse), where the coarse
+range gave 0.813 with codes from stage 1 alone. The coarse codes now run from 11 to 59 with one
+falling step, and the stage bench's coarse slopes are -2.61, -1.93 and -3.18 where they were
+near zero.
+
+### Mismatch of the faster comparator
+
+ta_mismatch (30 fixed-seed samples at tt fine, same CI run) reads a sigma over mean of 23.6 %
+(gains 0.44 to 2.14). In the sample of 0.44 the amplifier gave no output in either measured
+window: a comparator trips on its own threshold, set by the load mirror's current against the
+input device, and the precharge step above that threshold is a few tens of millivolts. The 1/0.13 um
+load and diode have about a sixtieth of the gate area of the 8/1 um pair they replaced, so
+their currents mismatch about eight times as much. A load and diode of
+1/1 um (the same drain on BELOW, eight times the gate area) kept most of the speed on the
+shortened block deck (trip from the release 1.29, 1.02, 1.44 and 1.16 ns at tt fine, tt coarse,
+slow fine and fast fine). On the ta bench at tt fine, in a copy of commit 7755da2 with only
+that change (`signoff sim signoff/tdc.toml ta --corner tt --at coarse=0 --samples 30`,
+schematic), it gave a gain of 2.015 (offset +3.16 cells, spread 0.30, deviation 0.16) and
+ta_mismatch 9.9 % (gains 1.39 to 2.11, every sample with an output), against 1 %. It is not in
+the circuit yet: its effect on the converter and at the other corners was not run. The remaining
+spread is not yet traced to its devices; the precharge diode (0.3/0.5 um) and the comparators'
+input devices (1/0.5 um) are the next candidates. ta_mismatch stays pending.
 
 ## Bias and trim DAC
 
@@ -1134,7 +1234,9 @@ the trim code, and its window and RESUME come from kit delay gates that do not s
 next CLK rise closes its decisions. Stages 2 and 3 and the back end then decide nothing, and the
 converter returns stage 1's digits only, as at tt coarse. At code 16, where the ta bench runs,
 the residue reaches the back end, so the ta bench's gain at the fast corner in the fine range
-(1.977) does not show this failure. It is the failure listed for ta_gain and stays open with it.
+(1.977) does not show this failure. The faster comparator and the shorter t_dec of commit
+7755da2 give the amplifier 1.5 to 2 ns more at every corner, but the converter at the fast
+corner was not rerun with them, so the case stays open with function.
 
 ## The logic does not compile in Icarus
 
@@ -1177,6 +1279,9 @@ listed with line_memory; the ring's stages were not read on waveforms. Open, lis
 crossed_corners.
 
 ### The time amplifier and the held edge at the crossings
+
+These runs used the amplifier and t_dec before commit 7755da2 (see The amplifier's output
+against the next window); the crossings were not rerun after that change.
 
 The ta bench misses ta_gain at every crossing except ff with slow passives in the fine range
 (1.97) and ff at -20 C in the coarse range (2.03); its output outlasts the window wherever the
