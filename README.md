@@ -88,7 +88,9 @@ misses. Calibration ends within one code of the best code at all of them with th
 of 111 (it ended five codes off at ss, 1.32 V, -20 C with 114). The coarse ring runs 4.0 %
 faster than its line at ff, 1.32 V, -20 C, and the other misses there are those of the locked
 corners; all stand in signoff/pending under crossed_corners. The table's amplifier figures are
-those of the earlier comparator and t_dec; the crossings were not rerun after that change.
+those of the earlier comparator and t_dec. The amplifier's benches rerun at the crossings on the
+present circuits (doc/failures.md, Crossed corners) give ta_gain within its row at six of the
+fifteen runs with a figure; at ss, 1.08 V, 85 C the coarse outputs are still cut.
 
 <!-- results begin -->
 <!-- written by tools/results_table.py; do not edit by hand -->

@@ -60,9 +60,9 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
   other passives, sf and fs) the coarse LSB after trim is met everywhere and the fine LSB
   wherever the transistors are not slow at 1.08 V (7.47 and 7.59 ps there). The fine range needs
   code 31, the top of the DAC, at ff with 1.08 V and 85 C and at fs. The coarse ring runs 4.0 %
-  faster than its line at ff, 1.32 V, -20 C. The amplifier (before its comparator and t_dec
-  changed; not rerun since), the held edge and the line's memory miss their rows there as at the
-  locked corners.
+  faster than its line at ff, 1.32 V, -20 C. The amplifier (rerun on the present circuits: its
+  gain within its row at six of fifteen runs, the coarse outputs cut at ss, 1.08 V, 85 C), the
+  held edge and the line's memory miss rows there as at the locked corners.
 - At trim code 16 every time-amplifier output now ends before the next window closes wherever
   the ta bench gives a figure (not at slow coarse), and the
   amplifier meets its gain at tt in the coarse range (2.019); it reads 1.86 to 1.95 in the fine

@@ -1281,7 +1281,7 @@ crossed_corners.
 ### The time amplifier and the held edge at the crossings
 
 These runs used the amplifier and t_dec before commit 7755da2 (see The amplifier's output
-against the next window); the crossings were not rerun after that change.
+against the next window). Its rerun at the crossings follows this section.
 
 The ta bench misses ta_gain at every crossing except ff with slow passives in the fine range
 (1.97) and ff at -20 C in the coarse range (2.03); its output outlasts the window wherever the
@@ -1291,3 +1291,39 @@ At ss with fast passives in the coarse range the bench's calibration pulse ends 
 gives no figure, as at the slow corner. The hold bench's spread is 0.26 to 0.57 cell at every
 crossing, against 0.04. Both stay open with ta_gain and hold_spread.
 
+### The time amplifier at the crossings after the comparator change
+
+The ta and ta_block benches of `make crossed` were rerun at the eight crossings in both ranges on
+the circuits of commit 7755da2 (`signoff sim records/crossed.toml ta` and `ta_block`, one run a
+crossing and range, schematic, code 16), without the other benches, so doc/crossed_corners.md
+still holds the earlier amplifier's figures. "Before" is that table's ta_gain (commit a0a49ca).
+The output end is the latest fall of the output after the phase falls; 5.00 means that an
+output was still high when the next window closed.
+
+| crossing | range | ta_gain before | ta_gain | offset (cells) | spread (cells) | deviation (cells) | output end (ns, of 5) | block gain | block trip (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | fine | 1.74 | 1.881 | +3.37 | 0.67 | 0.239 | 3.33 | 1.979 | 1.37 |
+| slow_cold_high | coarse | 0.576 | 1.985 | -0.28 | 0.29 | 0.140 | 5.00 | 2.002 | 1.14 |
+| fast_hot_low | fine | 2.04 | 1.953 | +0.47 | 0.62 | 0.304 | 3.19 | 2.046 | 1.25 |
+| fast_hot_low | coarse | 1.12 | 2.034 | -1.05 | 0.23 | 0.085 | 4.36 | 2.058 | 1.06 |
+| slow_hot | fine | -0.00077 | 2.002 | +1.13 | 0.66 | 0.362 | 4.77 | 1.997 | 1.78 |
+| slow_hot | coarse | -0.000117 | 0.627 | -3.78 | 8.22 | 1.469 | 5.00 | 2.003 | 1.49 |
+| fast_cold | fine | 1.89 | 1.808 | +1.46 | 1.00 | 0.311 | 2.30 | 1.946 | 0.94 |
+| fast_cold | coarse | 2.03 | 2.053 | -0.95 | 0.43 | 0.134 | 3.55 | 2.055 | 0.81 |
+| slow_passives_fast | fine | -2.91e-05 | 1.941 | +3.24 | 0.82 | 0.415 | 4.81 | 2.054 | 1.72 |
+| slow_passives_fast | coarse | no figure | no figure | | | | | 1.961 | 1.42 |
+| fast_passives_slow | fine | 1.97 | 1.830 | +0.25 | 0.97 | 0.258 | 2.44 | 1.968 | 1.04 |
+| fast_passives_slow | coarse | 2.07 | 2.052 | -1.51 | 0.29 | 0.094 | 3.55 | 2.077 | 0.88 |
+| sf | fine | 1.55 | 1.970 | +2.24 | 0.57 | 0.279 | 3.33 | 2.037 | 1.34 |
+| sf | coarse | 0.579 | 2.027 | -0.61 | 0.23 | 0.113 | 4.81 | 2.028 | 1.13 |
+| fs | fine | 1.92 | 1.897 | +1.56 | 0.63 | 0.177 | 3.24 | 2.001 | 1.29 |
+| fs | coarse | 0.886 | 2.016 | -0.62 | 0.19 | 0.092 | 4.64 | 2.029 | 1.09 |
+
+The amplifier alone (block bench) gains 1.95 to 2.08 at every crossing and its replica trips 0.8
+to 1.8 ns after RESEN. In the stage, the coarse gain now lies within 1.96 to 2.04 at ss 1.32 V
+-20 C, ff 1.08 V 85 C, sf and fs, and reads 2.05 at the ff crossings at 1.32 V. At ss, 1.08 V,
+85 C in the coarse range the outputs are still cut (0.627), and at ss, 1.32 V, -20 C an output
+of the coarse range reaches the window's end. The fine gain reads 1.81 to 2.00 (met at ss 85 C
+and at sf), low against the block as at the locked corners. ta_offset_spread misses in every
+run, ta_offset_head in all but three, and ta_linear in all but ff 1.08 V 85 C coarse. All stay
+listed under crossed_corners.
