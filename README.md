@@ -27,9 +27,9 @@ off: every row that is not met stands in `signoff/pending` with its figure or re
 All figures below come from the clean-clone CI run of commit 7755da2 (`.ci/run` with an empty
 HOME, 78 minutes wall on 8 cores, 486 CPU-minutes printed by the benches' runs; a few
 single-thread simulations of other work shared the machine for about a quarter of it),
-schematic, which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table at the end
-is written by `tools/results_table.py` from that run's reports, and the hand table holds figures
-that the same run printed but no row judges.
+schematic, which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table
+at the end is written by `tools/results_table.py` from that run's reports, and the hand table
+holds figures that the same run printed but no row judges.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
 model of the closed loop.
 
@@ -42,7 +42,7 @@ model of the closed loop.
 | bias settling to 0.2 %, worst trim step, one line as the load (ns) | 66.1 | 55.8 | 50.2 | 11.8 | 12.7 | 15.9 |
 | TA gain at code 16 | 1.948 | 1.924 | 1.860 | no figure | 2.019 | 2.053 |
 | TA offset after the head (cells) | +3.05 | +1.89 | +0.63 | no figure | -0.61 | -1.40 |
-| TA output end after the phase falls, largest residue (ns, of 5) | 4.81 | 3.29 | 2.46 | no figure | 4.73 | 3.55 |
+| latest TA output end after the clock falls (ns; 5 is an output cut at the next rise) | 4.81 | 3.29 | 2.46 | no figure | 4.73 | 3.55 |
 | TA static current at code 16 (uA) | 22.7 | 28.8 | 34.7 | no figure | 37.7 | 45.4 |
 | held edge spread (cells) and stage-cycle energy (pJ) | | 0.42, 2.58 | | | 0.45, 2.62 | |
 | calibrated code error (model) | 0 | | 0 | 0 | | 0 |

@@ -970,7 +970,7 @@ replica's trip timed from RESEN:
 "Before" is commit b5f05dc, "after" commit 7755da2. The ta bench in the stage (clean-clone CI run of commit 7755da2, code 16,
 schematic), with the CI run of commit 041f05a before it:
 
-| Corner, range | ta_gain | before | offset after the head (cells) | spread (cells) | deviation (cells) | output end after the phase falls (ns, of 5) |
+| Corner, range | ta_gain | before | offset after the head (cells) | spread (cells) | deviation (cells) | latest output end after the clock falls (ns) |
 |---|---|---|---|---|---|---|
 | tt, fine | 1.924 | 1.907 | +1.89 | 0.53 | 0.227 | 3.29 |
 | tt, coarse | 2.019 | 0.781 | -0.61 | 0.19 | 0.087 | 4.73 |
@@ -1297,8 +1297,8 @@ The ta and ta_block benches of `make crossed` were rerun at the eight crossings 
 the circuits of commit 7755da2 (`signoff sim records/crossed.toml ta` and `ta_block`, one run a
 crossing and range, schematic, code 16), without the other benches, so doc/crossed_corners.md
 still holds the earlier amplifier's figures. "Before" is that table's ta_gain (commit a0a49ca).
-The output end is the latest fall of the output after the phase falls; 5.00 means that an
-output was still high when the next window closed.
+The output end is the latest fall of the output after the clock falls, over the run; 5.00
+means that an output was still high when the clock rose again.
 
 | crossing | range | ta_gain before | ta_gain | offset (cells) | spread (cells) | deviation (cells) | output end (ns, of 5) | block gain | block trip (ns) |
 |---|---|---|---|---|---|---|---|---|---|
