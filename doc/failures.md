@@ -924,12 +924,13 @@ amplifier nodes saved (schematic, commit b5f05dc). After the phase fell at 5.13 
 | replica comparator trips | 5.68 |
 | the next phase rises | 5.01 |
 
-The replica capacitor crossed the comparator's threshold within 0.1 ns of the release, so the
-3.0 ns was the comparator's own delay. Its load, one unit of 1.6 uA, lifted BELOW at a steady
-0.27 V/ns, and the output inverter, a strong NMOS against a weak 0.15/1 um PMOS whose gate was
-also on BELOW, fell only when BELOW reached 0.65 to 0.8 V. BELOW carried about 6 fF: the drain of
-the 8/1 um load, the reset device and the gates of both output devices. At tt coarse the same
-chain took 1.8 ns, and t_dec 1.0 ns.
+The replica's BELOW node began to rise within about 0.3 ns of the release, so nearly all of
+the 3.0 ns was the comparator's own delay. Its load, one unit (about 1.6 uA by the replica's
+slope of 82 mV/ns on about 20 fF), lifted BELOW at a steady 0.27 V/ns, and the output inverter,
+a strong NMOS against a weak 0.15/1 um PMOS whose gate was also on BELOW, fell only when BELOW
+reached 0.65 to 0.8 V. By that slew BELOW carried about 6 fF, from the drain of the 8/1 um
+load, the reset device and the gates of both output devices. At tt coarse the same chain took
+1.9 ns, and t_dec 1.0 ns.
 
 Attempts on the comparator, first on a shortened copy of the block bench outside the repository
 (three residues, code 16, schematic), timing the replica's trip from the precharge release:
@@ -948,7 +949,8 @@ leakage at 85 C: gain 1.821 at fast fine and 1.887 at tt fine, against 1.860 and
 It was not kept. The precharged node floats only from the release to the trip, at most 4 ns.
 
 t_dec was shortened to one long delay gate, the reset pulse's own, with the and2 and the or2
-after it. On the ta bench's stage (commit 7755da2, schematic), RESUME now follows the phase's
+after it. In the same plain copy of the ta bench's deck on the circuits of commit 7755da2
+(schematic), RESUME now follows the phase's
 fall by 0.44 ns at fast and 0.75 ns at slow, against reset pulses of 0.30 and 0.44 ns, so t_dec
 exceeds the reset pulse by 0.14 and 0.31 ns. The decision bits settle 0.14 and 0.32 ns after the
 fall. The output starts 1.9 ns (fast) and 3.5 ns (slow) after the fall, after the next window
