@@ -984,7 +984,11 @@ schematic), with the CI run of commit 041f05a before it:
 At slow coarse the bench's calibration pulse still ends before cell 6 at code 16. Against the
 block's 2.01 to 2.02, the stage's fine-range gain reads 1.86 to 1.95; the cause of that gap,
 which the earlier amplifier also showed (1.907 at tt fine against 2.05 on the block), is not
-found yet. At fast fine the gain fell from 1.977, inside its row, to 1.860. K now runs from 7.2 cells (fast) to 9.2 (slow) in the fine range
+found yet. Its place is: in the plain copy of the ta bench's deck at fast fine (commit 7755da2,
+all eight windows), the charge window from the precharge release to the fall of the third window
+cell follows the residue with a slope of 1.018, and the output's width follows that window with
+a slope of 1.83 where the block bench gives 2.02, so the loss lies in the amplifier's charge
+against its discharge inside the stage, not in the window. At fast fine the gain fell from 1.977, inside its row, to 1.860. K now runs from 7.2 cells (fast) to 9.2 (slow) in the fine range
 against the six-cell head; it was 7.7 to 8.1.
 
 With every output inside its window, the whole converter at tt (same CI run) meets
