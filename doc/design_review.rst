@@ -12,7 +12,8 @@ from RESEN), H1 from the measurement of a held and restarted line, and W1 to W9 
 from a review of the converter at tt that read every stage's waveforms, with a fresh reading of
 the plan as changed after it. Z1 comes from the blocks' benches at the crossed corners
 (``make crossed``, doc/crossed_corners.md), and Z2 to Z7 from a review of the count threshold
-as Z1 changed it, given the specification, the changed plan and the swept ring periods.
+as Z1 changed it, given the specification, the changed plan and the swept ring periods. Z8 and
+Z9 come from the amplifier's runs after its comparator was made faster (doc/failures.md).
 
 .. list-table::
    :header-rows: 1
@@ -529,3 +530,17 @@ as Z1 changed it, given the specification, the changed plan and the swept ring p
      - Widen the span with the fine cell (C1)
      - ``trim`` code at every corner and crossing, then on the extracted stage
      - Open, listed under crossed_corners
+   * - Z8
+     - The faster comparator's 1/0.13 um load mirrors mismatch beyond the precharge step, so
+       some amplifiers give no output (ta_mismatch 23.6 %, tt fine)
+     - serious
+     - Load and diode of more area; 1/1 um gave 9.9 % outside CI
+     - ``ta`` with 30 fixed-seed samples
+     - Open, listed under ta_mismatch
+   * - Z9
+     - In the stage the fine-range gain reads 1.86 to 1.95 against 2.01 to 2.02 alone; the
+       output follows the charge window with slope 1.83 at fast fine
+     - serious
+     - Not found yet
+     - ``ta`` against ``ta_block`` at each corner
+     - Open, listed under ta_gain
