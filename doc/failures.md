@@ -950,9 +950,8 @@ It was not kept. The precharged node floats only from the release to the trip, a
 
 t_dec was shortened to one long delay gate, the reset pulse's own, with the and2 and the or2
 after it. In the same plain copy of the ta bench's deck on the circuits of commit 7755da2
-(schematic), RESUME now follows the phase's
-fall by 0.44 ns at fast and 0.75 ns at slow, against reset pulses of 0.30 and 0.44 ns, so t_dec
-exceeds the reset pulse by 0.14 and 0.31 ns. The decision bits settle 0.14 and 0.32 ns after the
+(schematic), RESUME now follows the phase's fall by 0.44 ns at fast and 0.75 ns at slow,
+against reset pulses of 0.30 and 0.44 ns, so t_dec exceeds the reset pulse by 0.14 and 0.31 ns. The decision bits settle 0.14 and 0.32 ns after the
 fall. The output starts 1.9 ns (fast) and 3.5 ns (slow) after the fall, after the next window
 opens at 0.69 and 1.08 ns. At slow fine the output of a 4.5 Td residue now ends 4.68 ns after
 the fall, 0.33 ns before the next phase rises.
@@ -969,8 +968,11 @@ replica's trip timed from RESEN:
 | fast, fine | 2.140 | 2.016 | 8.11 | 7.16 | 2.20 | 1.04 |
 | fast, coarse | 2.054 | 2.078 | 5.70 | 5.05 | 1.77 | 0.88 |
 
-"Before" is commit b5f05dc, "after" commit 7755da2. The ta bench in the stage (clean-clone CI run of commit 7755da2, code 16,
-schematic), with the CI run of commit 041f05a before it:
+"Before" is commit b5f05dc, "after" commit 7755da2. On this bench K now runs from 7.2 cells
+(fast) to 9.2 (slow) in the fine range against the six-cell head; it was 7.7 to 8.1.
+
+The ta bench in the stage (clean-clone CI run of commit 7755da2, code 16, schematic), with the
+CI run of commit 041f05a before it:
 
 | Corner, range | ta_gain | before | offset after the head (cells) | spread (cells) | deviation (cells) | latest output end after the clock falls (ns) |
 |---|---|---|---|---|---|---|
@@ -988,8 +990,8 @@ found yet. Its place is: in the plain copy of the ta bench's deck at fast fine (
 all eight windows), the charge window from the precharge release to the fall of the third window
 cell follows the residue with a slope of 1.018, and the output's width follows that window with
 a slope of 1.83 where the block bench gives 2.02, so the loss lies in the amplifier's charge
-against its discharge inside the stage, not in the window. At fast fine the gain fell from 1.977, inside its row, to 1.860. K now runs from 7.2 cells (fast) to 9.2 (slow) in the fine range
-against the six-cell head; it was 7.7 to 8.1.
+against its discharge inside the stage, not in the window. At fast fine the gain fell from
+1.977, inside its row, to 1.860.
 
 With every output inside its window, the whole converter at tt (same CI run) meets
 function_typical in both ranges: code gain 0.927 (fine) and 0.958 (coarse), where the coarse
@@ -1002,10 +1004,10 @@ near zero.
 ta_mismatch (30 fixed-seed samples at tt fine, same CI run) reads a sigma over mean of 23.6 %
 (gains 0.44 to 2.14). In the sample of 0.44 the amplifier gave no output in either measured
 window: a comparator trips on its own threshold, set by the load mirror's current against the
-input device, and the precharge step above that threshold is a few tens of millivolts. The 1/0.13 um
-load and diode have about a sixtieth of the gate area of the 8/1 um pair they replaced, so
-their currents mismatch about eight times as much. A load and diode of
-1/1 um (the same drain on BELOW, eight times the gate area) kept most of the speed on the
+input device, and the precharge step above that threshold is a few tens of millivolts. The 1/0.13 um load
+and diode have about a sixtieth of the gate area of the 8/1 um pair they replaced, so their
+currents mismatch about eight times as much. A load and diode of 1/1 um (the same drain on
+BELOW, eight times the gate area) kept most of the speed on the
 shortened block deck (trip from the release 1.29, 1.02, 1.44 and 1.16 ns at tt fine, tt coarse,
 slow fine and fast fine). On the ta bench at tt fine, in a copy of commit 7755da2 with only
 that change (`signoff sim signoff/tdc.toml ta --corner tt --at coarse=0 --samples 30`,
