@@ -24,10 +24,8 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit 7755da2 (`.ci/run` with an empty
-HOME, 78 minutes wall on 8 cores, 486 CPU-minutes printed by the benches' runs; a few
-single-thread simulations of other work shared the machine for about a quarter of it),
-schematic, which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table
+All figures below come from the clean-clone CI run of commit d9deae4 (`.ci/run` with an empty
+HOME, 70 minutes wall on 8 cores, 445 CPU-minutes printed by the benches' runs), schematic, which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table
 at the end is written by `tools/results_table.py` from that run's reports, and the hand table
 holds figures that the same run printed but no row judges.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
@@ -140,12 +138,12 @@ The supply power row counts VDD and IREF of the transistor circuit. The logic (c
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1169 | 3542 |
-| hold | 159 | 268 |
-| ramp | 6041 | 11959 |
-| stage | 2770 | 5497 |
-| ta | 261 | 4508 |
-| trim | 420 | 2152 |
+| cal | 1027 | 3014 |
+| hold | 153 | 266 |
+| ramp | 5419 | 10735 |
+| stage | 2766 | 5476 |
+| ta | 253 | 3903 |
+| trim | 391 | 2065 |
 
 ### tdc_stage
 
@@ -157,7 +155,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 263 | 1264 |
+| ta | 251 | 1225 |
 
 <!-- results end -->
 
@@ -244,7 +242,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 78 minutes wall on 8 cores (commit 7755da2) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 70 minutes wall on 8 cores (commit d9deae4) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |
