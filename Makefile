@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 COARSE ?= 0
 
-.PHONY: all run test signoff check ramp-corners cal accuracy accuracy-converter hold ta-block stage-table front crossed clean
+.PHONY: all run test signoff check ramp-corners ramp-fast-fine cal accuracy accuracy-converter hold ta-block stage-table front crossed clean
 
 all: cosim
 
@@ -35,6 +35,14 @@ ramp-corners: cosim
 	for corner in slow fast; do for coarse in 0 1; do \
 	  TDC_RAMP_ALL=1 signoff sim signoff/tdc.toml ramp --corner $$corner --at coarse=$$coarse --samples 0; \
 	done; done
+
+# The 16-step ramp at the fast corner in the fine range, at the code its trim search finds (2);
+# it prints the codes and ramp_steps_down, the count of falling steps, and fails while a row it
+# judges is missed. About 20 minutes on three cores, too long for CI, where the whole converter
+# runs at the typical corner only.
+ramp-fast-fine: cosim
+	TDC_RAMP_ALL=1 signoff sim signoff/tdc.toml ramp --corner fast --at coarse=0 --at msps=100 --samples 0 --out build/ramp_fast_fine; \
+	  status=$$?; grep -h "^trim_code\|^ramp_\|^code_\|^end_" build/ramp_fast_fine/spec/ramp/fast_coarse_0.0_msps_100.0/command.log && exit $$status
 
 cal: cosim
 	for corner in slow fast; do for coarse in 0 1; do \

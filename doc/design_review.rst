@@ -12,8 +12,8 @@ from RESEN), H1 from the measurement of a held and restarted line, and W1 to W9 
 from a review of the converter at tt that read every stage's waveforms, with a fresh reading of
 the plan as changed after it. Z1 comes from the blocks' benches at the crossed corners
 (``make crossed``, doc/crossed_corners.md), and Z2 to Z7 from a review of the count threshold
-as Z1 changed it, given the specification, the changed plan and the swept ring periods. Z8 and
-Z9 come from the amplifier's runs after its comparator was made faster (doc/failures.md).
+as Z1 changed it, given the specification, the changed plan and the swept ring periods. Z8 to
+Z10 come from the amplifier's runs after its comparator was made faster (doc/failures.md).
 
 .. list-table::
    :header-rows: 1
@@ -544,3 +544,10 @@ Z9 come from the amplifier's runs after its comparator was made faster (doc/fail
      - Not found yet
      - ``ta`` against ``ta_block`` at each corner
      - Open, listed under ta_gain
+   * - Z10
+     - Ramp codes fall at tt coarse and fast fine: the held edge's staircase and dead zone reach
+       later stages
+     - serious
+     - Fix the held edge (H1)
+     - ``ramp`` at tt; ``make ramp-fast-fine``
+     - Open, listed under ramp_monotonic

@@ -252,6 +252,7 @@ Then, from the project's root:
 | `make stage-table` | the stage bench at one corner in both ranges, its points into doc/stage_transfer.md | about 100 CPU-minutes, 30 minutes wall on 8 cores |
 | `make cal` | the closed calibration loop on transistors at slow and fast, both ranges | one to two CPU-hours a run |
 | `make ramp-corners` | the ramp at slow and fast, both ranges | about two CPU-hours a run |
+| `make ramp-fast-fine` | the ramp at fast, fine range, at the trim's code, printing its codes and falling steps | about 19 minutes wall on 3 cores |
 | `make crossed` | each block's shortest bench (line, front, ta_block, ta, hold, trim, cal) at the eight crossings of records/crossed.toml, both ranges, `JOBS` runs side by side, into doc/crossed_corners.md | about an hour wall on 8 cores |
 
 `CORNER` (default tt) and `COARSE` (default 0) select where the one-corner targets run.

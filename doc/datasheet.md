@@ -70,6 +70,6 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
   mean at tt fine). A held line restarts up to 0.45 cell away from where it stopped.
 - The whole converter at tt meets its code gain in both ranges (0.927 fine, 0.958 coarse), but
   its codes are neither linear (2.86 and 6.72 LSB from the line) nor right at the end cases, and
-  the coarse ramp has one falling step. At the fast corner in the fine range the converter
-  returned stage 1's digits only with the earlier amplifier (code 3, run outside CI); it was not
-  rerun with the present one. The figures of the ramp are in the README.
+  the coarse ramp has one falling step. At the fast corner in the fine range, at its trim code 2
+  (`make ramp-fast-fine`, outside CI, schematic), the code gain is 0.943, but the codes fall once
+  (16 then 14) and lie up to 7.17 LSB from the line. The figures of the ramp are in the README.
