@@ -24,8 +24,10 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit d9deae4 (`.ci/run` with an empty
-HOME, 70 minutes wall on 8 cores, 445 CPU-minutes printed by the benches' runs), schematic, which ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. The generated table
+All figures below come from the clean-clone CI run of commit 8a6b547 (`.ci/run` with an empty
+HOME, 44 minutes wall on 8 cores, 288 CPU-minutes printed by the benches' runs), schematic, which
+ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. Its figures equal those of the earlier
+runs of the same circuits (commits 7755da2 and d9deae4), at about 0.65 of their CPU time. The generated table
 at the end is written by `tools/results_table.py` from that run's reports, and the hand table
 holds figures that the same run printed but no row judges.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
@@ -138,12 +140,12 @@ The supply power row counts VDD and IREF of the transistor circuit. The logic (c
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 1027 | 3014 |
-| hold | 153 | 266 |
-| ramp | 5419 | 10735 |
-| stage | 2766 | 5476 |
-| ta | 253 | 3903 |
-| trim | 391 | 2065 |
+| cal | 732 | 2260 |
+| hold | 75 | 131 |
+| ramp | 3487 | 6878 |
+| stage | 1494 | 2978 |
+| ta | 146 | 2368 |
+| trim | 230 | 1227 |
 
 ### tdc_stage
 
@@ -155,7 +157,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 251 | 1225 |
+| ta | 148 | 719 |
 
 <!-- results end -->
 
@@ -227,7 +229,7 @@ comparators, 8 kit gates and 3 gated cells (63 when each kit gate and cell count
   less 2.6 % slow, each within one code of the best code. The largest steps there are 3.0 %
   (fine) and 5.4 % (coarse).
 - The ramp's 16 intervals run in two transients beside the end cases, because a converter cycle
-  costs about 3 CPU-minutes (doc/failures.md).
+  costs about 1.6 CPU-minutes in the run above (doc/failures.md).
 
 ## Using it
 
@@ -242,7 +244,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 70 minutes wall on 8 cores (commit d9deae4) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 45 minutes wall on 8 cores (commit 8a6b547) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |

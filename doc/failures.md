@@ -1019,16 +1019,16 @@ input devices (1/0.5 um) are the next candidates. ta_mismatch stays pending.
 
 ### Cases lost with the faster comparator
 
-The comparator and t_dec of commit 7755da2 put every amplifier output inside its window and
-lost two cases that held with the earlier circuits: the ramp's codes fall at tt coarse and at
-fast fine, and ta_gain at fast fine left its row (1.977 to 1.860).
+The comparator and t_dec of commit 7755da2 put every amplifier output inside its window and lost
+two cases that held with the earlier circuits: the ramp's codes fall at tt coarse and at fast
+fine, and ta_gain at fast fine left its row (1.977 to 1.860).
 
 `make ramp-fast-fine` (commit 7de309d's circuits, schematic; the ramp bench at the fast corner,
 fine range, 100 MS/s, the trim search's code 2, every sample with VALID high, 19 minutes wall on
 three cores) gave codes 13 14 15 16 14 25 27 27 39 40 41 41 42 47 55 63: code gain 0.943 (the
 function row is met there), one falling step (the fourth interval to the fifth, 83 to 100 ps),
-7.17 LSB from the best-fit line and end cases 5 63 63 0 0. The CI ramp at tt coarse falls once
-(27 then 26).
+7.17 LSB from the best-fit line and end cases 5 63 63 0 0. The CI ramp at tt coarse falls once (27
+then 26).
 
 Where the residue goes wrong. The stage bench at the fast corner, fine range (`signoff sim
 signoff/tdc.toml stage --corner fast --at coarse=0`, code 16, schematic, same circuits) gives
@@ -1039,32 +1039,32 @@ coarse (code 16, outside the repository, stage 1's line, selector and amplifier 
 windows aimed at 1.0 to 2.0 and 6.8 to 7.8 cells) shows that both faults of the coarse transfer
 lie in the held edge, ahead of the amplifier:
 
-- The residue from RESEN to FIRED read 0.574, 0.573 and 0.569 ns for stops at 1.04, 1.19 and
-  1.34 cells, then 0.552, 0.515 and 0.421 ns at 1.49, 1.64 and 2.04 cells (136 ps a cell): it
-  stands still for a third of a cell, then falls at 0.8 and then at 1.7 to 1.8 cells a cell.
-  That is the held edge's staircase (hold_spread). It matches the flat runs near five cells of
-  the next line in each segment of doc/stage_transfer.md, which repeat every two cells as the
-  staircase does; only the first segment was timed here.
-- For a stop at 7.05 cells, cell 8's output rose from 0.02 to 0.71 V within 0.2 ns of the
-  enable's fall, past its tap's threshold, so the selected tap read as fired during the hold and
-  FIRED rose 0.08 ns after RESUME, before RESEN: the residue is zero from there on. The stop at 6.84 cells, with
-  cell 8 held at 0.55 V, still gave 0.309 ns (2.3 cells), so the next stage's position drops from
-  1.37 to -2.55 cells. That is the dead zone of "A held edge jumps at the stop and at the restart"
-  (1.9 cells in the coarse range on the hold bench).
-- The amplifier follows its residue: between those two stops the output grew by 0.629 ns for
-  0.309 ns of residue.
+- The residue from RESEN to FIRED read 0.574, 0.573 and 0.569 ns for stops at 1.04, 1.19 and 1.34
+  cells, then 0.552, 0.515 and 0.421 ns at 1.49, 1.64 and 2.04 cells (136 ps a cell): it stands
+  still for a third of a cell, then falls at 0.8 and then at 1.7 to 1.8 cells a cell. That is the
+  held edge's staircase (hold_spread). It matches the flat runs near five cells of the next line
+  in each segment of doc/stage_transfer.md, which repeat every two cells as the staircase does;
+  only the first segment was timed here.
+- For a stop at 7.05 cells, cell 8's output rose from 0.02 to 0.71 V within 0.2 ns of the enable's
+  fall, past its tap's threshold, so the selected tap read as fired during the hold and FIRED rose
+  0.08 ns after RESUME, before RESEN: the residue is zero from there on. The stop at 6.84 cells,
+  with cell 8 held at 0.55 V, still gave 0.309 ns (2.3 cells), so the next stage's position drops
+  from 1.37 to -2.55 cells. That is the dead zone of "A held edge jumps at the stop and at the
+  restart" (1.9 cells in the coarse range on the hold bench).
+- The amplifier follows its residue: between those two stops the output grew by 0.629 ns for 0.309
+  ns of residue.
 
 While the outputs were cut, these errors did not reach stages 2 and 3; now they do, and the
 redundancy corrects decision errors, not residue errors. Which step of stage 1's transfer each
 falling code comes from was not traced: the tt coarse fall of the CI ramp (27 then 26) lies inside
-stage 1's middle segment, not at the dead zone. The fix at their cause is the held
-edge. Its compensating dummies closed the dead zone on the hold bench but cost about 0.6 mW, or
-the fine cell's speed (above), against a supply power of 1.87 mW at tt with a limit of 2 mW, so
-that is not a small change and was not repeated here.
+stage 1's middle segment, not at the dead zone. The fix at their cause is the held edge. Its
+compensating dummies closed the dead zone on the hold bench but cost about 0.6 mW, or the fine
+cell's speed (above), against a supply power of 1.87 mW at tt with a limit of 2 mW, so that is not
+a small change and was not repeated here.
 
-Attempts on the gain at fast fine, on copies of the circuits with only the comparators' load
-(XP in spice/tdc_comp.sp) and its two diodes (XPPM, XPPR in spice/tdc_ta.sp) made longer; ta
-bench, code 16, schematic (`signoff sim signoff/tdc.toml ta --samples 0`, one corner a run):
+Attempts on the gain at fast fine, on copies of the circuits with only the comparators' load (XP
+in spice/tdc_comp.sp) and its two diodes (XPPM, XPPR in spice/tdc_ta.sp) made longer; ta bench,
+code 16, schematic (`signoff sim signoff/tdc.toml ta --samples 0`, one corner a run):
 
 | Load and diodes | ta_gain fast fine | tt fine | tt coarse | ta_offset_head fast fine (cells) | tt fine | tt coarse | ta_offset_spread fast fine | tt fine |
 |---|---|---|---|---|---|---|---|---|
@@ -1073,20 +1073,19 @@ bench, code 16, schematic (`signoff sim signoff/tdc.toml ta --samples 0`, one co
 | 1/0.25 um | 2.019 | 1.965 | 2.015 | +2.47 | +2.66 | -0.40 | 0.34 | 0.34 |
 | 1/0.4 um | 2.044 | 1.981 | not run | +2.78 | +2.84 | not run | 0.36 | 0.37 |
 
-1/0.25 um also gave 2.051 at fast coarse (offset -0.89) and 1.956 at slow fine (+3.08). A longer
-load slows the main comparator more than the replica: at fast fine the zero-residue output grew
-from 6.8 cells to 8.0 (0.18 um) and 8.4 (0.25 um). Each variant brings the fine gain up, but
-moves the fine-range offset after the head, a listed miss, out by 0.55 to 2.15 cells, far more
-than a tenth, so none is kept. A later window opening takes a fixed time off K, and the coarse
-range would lose it too (an estimate: about 0.4 cell at tt coarse for a buffer of about 25 ps,
-against the 1.3 cells that fast fine needs with the 1/0.18 um load); that was not tried. The converter with the 1/0.18 um load (`signoff sim
-signoff/tdc.toml ramp`, on the copy, schematic) gave at fast fine, code 2, codes 3 3 0 9 15 17 17
-17 32 31 31 31 31 38 45 53 (two falling steps, 7.11 LSB, code gain 0.927), and at tt coarse,
-code 9, 11 11 11 15 19 28 27 27 31 43 43 43 43 47 51 59 (one falling step, 6.37 LSB, 0.941). The
-gain came back and the falls stayed.
+1/0.25 um also gave 2.051 at fast coarse (offset -0.89) and 1.956 at slow fine (+3.08). X at fast fine the zero-residue output grew
+from 6.8 cells to 8.0 (0.18 um) and 8.4 (0.25 um). Each variant brings the fine gain up, but moves
+the fine-range offset after the head, a listed miss, out by 0.55 to 2.15 cells, far more than a
+tenth, so none is kept. A later window opening takes a fixed time off K, and the coarse range
+would lose it too (an estimate: about 0.4 cell at tt coarse for a buffer of about 25 ps, against
+the 1.3 cells that fast fine needs with the 1/0.18 um load); that was not tried. The converter
+with the 1/0.18 um load (`signoff sim signoff/tdc.toml ramp`, on the copy, schematic) gave at fast
+fine, code 2, codes 3 3 0 9 15 17 17 17 32 31 31 31 31 38 45 53 (two falling steps, 7.11 LSB, code
+gain 0.927), and at tt coarse, code 9, 11 11 11 15 19 28 27 27 31 43 43 43 43 47 51 59 (one
+falling step, 6.37 LSB, 0.941). The gain came back and the falls stayed.
 
-The present comparator and t_dec stay. After these three attempts the falling steps at tt
-coarse and at fast fine and the gain of 1.860 at fast fine stand as misses in signoff/pending.
+The present comparator and t_dec stay. After these three attempts the falling steps at tt coarse
+and at fast fine and the gain of 1.860 at fast fine stand as misses in signoff/pending.
 
 ## Bias and trim DAC
 
@@ -1315,8 +1314,8 @@ converter returns stage 1's digits only, as at tt coarse. At code 16, where the 
 the residue reaches the back end, so the ta bench's gain at the fast corner in the fine range
 (1.977) does not show this failure. The faster comparator and the shorter t_dec of commit
 7755da2 give the amplifier 1.5 to 2 ns more at every corner, but the converter at the fast
-corner was not rerun with them, so the case stays open with function. It was rerun since: see "Cases lost with the
-faster comparator".
+corner was not rerun with them, so the case stays open with function. It was rerun since (see
+"Cases lost with the faster comparator").
 
 ## The logic does not compile in Icarus
 
