@@ -38,8 +38,8 @@ ramp-corners: cosim
 
 # The 16-step ramp at the fast corner in the fine range, at the code its trim search finds (2);
 # it prints the codes and ramp_steps_down, the count of falling steps, and fails while a row it
-# judges is missed. About 20 minutes on three cores, too long for CI, where the whole converter
-# runs at the typical corner only.
+# judges is missed. About 19 minutes wall on three cores, too long for CI, where the whole
+# converter runs at the typical corner only.
 ramp-fast-fine: cosim
 	TDC_RAMP_ALL=1 signoff sim signoff/tdc.toml ramp --corner fast --at coarse=0 --at msps=100 --samples 0 --out build/ramp_fast_fine; \
 	  status=$$?; grep -h "^trim_code\|^ramp_\|^code_\|^end_" build/ramp_fast_fine/spec/ramp/fast_coarse_0.0_msps_100.0/command.log && exit $$status

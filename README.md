@@ -27,9 +27,9 @@ off: every row that is not met stands in `signoff/pending` with its figure or re
 All figures below come from the clean-clone CI run of commit 8a6b547 (`.ci/run` with an empty
 HOME, 44 minutes wall on 8 cores, 288 CPU-minutes printed by the benches' runs), schematic, which
 ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. Its figures equal those of the earlier
-runs of the same circuits (commits 7755da2 and d9deae4), at about 0.65 of their CPU time. The generated table
-at the end is written by `tools/results_table.py` from that run's reports, and the hand table
-holds figures that the same run printed but no row judges.
+runs of the same circuits (commits 7755da2 and d9deae4), at about 0.65 of their CPU time. The
+generated table at the end is written by `tools/results_table.py` from that run's reports, and
+the hand table holds figures that the same run printed but no row judges.
 The cal figures come from the controller's RTL against the ring periods swept on transistors, a
 model of the closed loop.
 

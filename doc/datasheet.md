@@ -72,4 +72,4 @@ This circuit is not signed off. Its figures come from the clean-clone CI run nam
   its codes are neither linear (2.86 and 6.72 LSB from the line) nor right at the end cases, and
   the coarse ramp has one falling step. At the fast corner in the fine range, at its trim code 2
   (`make ramp-fast-fine`, outside CI, schematic), the code gain is 0.943, but the codes fall once
-  (16 then 14) and lie up to 7.17 LSB from the line. The figures of the ramp are in the README.
+  (16 then 14) and lie up to 7.17 LSB from the line. The figures of the tt ramps are in the README.
