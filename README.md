@@ -24,8 +24,8 @@ d_cosim with Verilator.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. This circuit is not signed
 off: every row that is not met stands in `signoff/pending` with its figure or reason.
 
-All figures below come from the clean-clone CI run of commit 8a6b547 (`.ci/run` with an empty
-HOME, 44 minutes wall on 8 cores, 288 CPU-minutes printed by the benches' runs), schematic, which
+All figures below come from the clean-clone CI run of commit a42fc96 (`.ci/run` with an empty
+HOME, 43 minutes wall on 8 cores, 283 CPU-minutes printed by the benches' runs), schematic, which
 ended with SIGNOFF OPEN for tdc and tdc_stage and exit 0. Its figures equal those of the earlier
 runs of the same circuits (commits 7755da2 and d9deae4), at about 0.65 of their CPU time. The
 generated table at the end is written by `tools/results_table.py` from that run's reports, and
@@ -140,12 +140,12 @@ The supply power row counts VDD and IREF of the transistor circuit. The logic (c
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| cal | 732 | 2260 |
-| hold | 75 | 131 |
-| ramp | 3487 | 6878 |
-| stage | 1494 | 2978 |
-| ta | 146 | 2368 |
-| trim | 230 | 1227 |
+| cal | 664 | 1974 |
+| hold | 58 | 101 |
+| ramp | 3391 | 6738 |
+| stage | 1674 | 3336 |
+| ta | 144 | 2372 |
+| trim | 214 | 1135 |
 
 ### tdc_stage
 
@@ -157,7 +157,7 @@ From `signoff run signoff/tdc_stage.toml` (schematic unless a status says otherw
 
 | Bench | CPU of its longest run (s) | CPU of all its runs (s) |
 |---|---|---|
-| ta | 148 | 719 |
+| ta | 142 | 703 |
 
 <!-- results end -->
 
@@ -244,7 +244,7 @@ Then, from the project's root:
 | Command | What it runs | Cost |
 |---|---|---|
 | `make test` | unit tests of the measurement scripts and the logic | about 2 minutes |
-| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 45 minutes wall on 8 cores (commit 8a6b547) |
+| `make check` | the tests, `signoff run` on both configurations, and the open items: what CI runs | about 45 minutes wall on 8 cores (commit a42fc96) |
 | `make run` | three intervals converted at tt (`COARSE=1` for the coarse range), each in a run of its own, printing their codes | about 25 minutes wall on 3 cores |
 | `make hold` | a line stopped at 22 positions over five cells and restarted, both ranges | about 15 CPU-minutes |
 | `make accuracy` | the ta, trim and stage benches against trap at reltol 1e-5 with a 1 ps cap, into doc/accuracy.md | several CPU-hours |
